@@ -1,0 +1,31 @@
+# Mixer build and checks
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all test unit signoff twotone clean
+
+all:
+	@echo "nothing to build yet: the model and the layout are not written"
+
+# Run the measurement tests, then every sign-off configuration
+test: all unit signoff
+
+unit:
+	tclsh tests/test_tones.tcl
+
+signoff:
+	@status=0; \
+	for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; \
+		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; \
+	tclsh tests/bench_times.tcl; \
+	exit $$status
+
+# Two tones at the typical corner
+twotone:
+	signoff sim signoff/mixer.toml twotone --corner tt
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,41 @@
+* Trim array, all codes in DC
+.include cells/mixer_core.spice
+
+* Core with the quad held off
+VDD VDD 0 {vdd}
+Xcore VDD 0 IFP IFN 0 0 0 0 T5 T4 T3 T2 T1 T0 mixer_core
+
+* Code counter and pin levels
+Vcode CODE 0 0
+Bt5 T5 0 V = {vdd} * (floor((v(CODE) + 0.5)/32) - 2*floor((v(CODE) + 0.5)/64))
+Bt4 T4 0 V = {vdd} * (floor((v(CODE) + 0.5)/16) - 2*floor((v(CODE) + 0.5)/32))
+Bt3 T3 0 V = {vdd} * (floor((v(CODE) + 0.5)/8) - 2*floor((v(CODE) + 0.5)/16))
+Bt2 T2 0 V = {vdd} * (floor((v(CODE) + 0.5)/4) - 2*floor((v(CODE) + 0.5)/8))
+Bt1 T1 0 V = {vdd} * (floor((v(CODE) + 0.5)/2) - 2*floor((v(CODE) + 0.5)/4))
+Bt0 T0 0 V = {vdd} * (floor(v(CODE) + 0.5) - 2*floor((v(CODE) + 0.5)/2))
+
+* Test current through each load
+Ip IFP 0 1m
+In IFN 0 1m
+
+.dc Vcode 0 63 1
+
+.control
+run
+let rp = (v(VDD) - v(IFP))/1m
+let rn = (v(VDD) - v(IFN))/1m
+let balance = rn[32]
+let steps = (rp[1,63] - rp[0,62])/balance*100
+let step_max_pct = vecmax(abs(steps))
+let step_min_pct = vecmin(steps)
+let range_up_pct = (rp[63] - balance)/balance*100
+let range_down_pct = (balance - rp[0])/balance*100
+let balance_error_pct = (rp[32] - balance)/balance*100
+echo "step_max_pct = $&step_max_pct"
+echo "step_min_pct = $&step_min_pct"
+echo "range_up_pct = $&range_up_pct"
+echo "range_down_pct = $&range_down_pct"
+echo "balance_error_pct = $&balance_error_pct"
+echo "load_ohm = $&balance"
+.endc
+.end

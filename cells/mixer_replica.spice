@@ -1,0 +1,19 @@
+* Quad base replica
+.subckt mixer_replica VDD VSS VBN VBP VBQ
+
+* Diode stacked on the divider tap
+XMF VBQ VBP VDD VDD sg13_hv_pmos w=40u l=2u ng=4      $ 50 uA, one VBP unit; drain sees VDD with the bias off
+XQD VBQ VBQ TAP VSS npn13G2                           $ one instance at a fifth of the quad's on density, 42 mV low at 27 C
+
+* Tap at k times the collector level
+XR1 VDD TAP VSS rppd w=2u l=39u                       $ 5.1 kohm, sets k = 0.46 with XR2
+XR2 TAP VSS VSS rppd w=2u l=33u                       $ 4.3 kohm, same width so the ratio holds over corners
+XMS TAP VBN VSS VSS sg13_lv_nmos w=24u l=1u ng=4 m=3  $ three VBN units; their drop across XR1||XR2 stands for RL times 1 mA
+
+* Hold VBQ low without IREF
+XMD VBQ VDD VSS VSS sg13_hv_nmos w=0.3u l=20u         $ about 300 kohm, steals under 6 uA from the diode
+
+* Decoupling
+XC VBQ VSS cap_cmim w=30u l=30u                       $ 1.4 pF, keeps LO kickback off VBQ
+
+.ends mixer_replica

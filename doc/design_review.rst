@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was drawn, by people who had no part in it. They worked concrete cases by hand from the kit's model cards and reported faults they could show. The table keeps each finding, its fix and the test or run that now covers it. Findings whose cover is a part not yet built say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A passive replica cannot cancel VBE in a series chain. The quad VCE then follows VBE, and the emitter node carries the whole supply and load-drop spread: M1's drain reaches 1.32 to 1.40 V at ff, res bcs and 2.625 V, while at ss, res wcs and 2.375 V M1 keeps only 0.11 to 0.19 V at the LO crossing.
+     - high
+     - Ratio replica, VBQ = VBE + k·V_X with k of about 0.46, so the collector spread is shared between VCE and the emitter. LO buffer driven into limiting. Headroom budgeted at the crossing dip and at the peak.
+     - Rows ``lv_pair_lo_range`` (idle bench at -40 and 125 °C, LO at -3 and +3 dBm, every corner) and ``lv_pair_twotone``. The idle bench prints ``vce_avg_v`` and ``m1_vds_min_v``.
+   * - 2
+     - The model row runs without samples, so its header loads the nominal sections, where npn13G2 has no area draw and rppd no mismatch. Every Monte Carlo copy is then identical and the IIP2 is infinite. The same header cannot run the typical corner that picks the code.
+     - high
+     - The model command writes its own headers from the corner's settings, and fails on a zero sigma.
+     - Not covered yet: the model bench is not built (listed in ``signoff/pending``).
+   * - 3
+     - The CPU budget did not close. Two trim arrays of 126 switches and 126 resistors make every transient four to six times slower, and the model's own transistor runs take its whole budget.
+     - high
+     - Each trim bit is one rppd with m = 2^k and one switch of scaled width in the schematic. The model's samples run in one ngspice session.
+     - CI prints the run time of every bench and of the whole run. The model part is not built yet.
+   * - 4
+     - With IREF absent or late at 2.625 V every mirror is off, the replica's sink sees the full supply, and leakage alone splits 2.6 V between M1 and the quad.
+     - high
+     - An hv pull-down holds VBQ, BP and BN at VSS without bias current, and every device that can see more than 1.32 V with the bias off is sg13_hv.
+     - Rows ``lv_pair_bias_off`` (IREF at 0) and ``lv_pair_late_reference`` (IREF 300 ns after the supply), both at -40 and 125 °C at every corner.
+   * - 5
+     - Under the kit's mismatch set the untrimmed 5th-percentile IIP2 is already +63 to +67 dBm, so the trimmed row passes with no trim, a fixed code or a reversed trim.
+     - medium
+     - The model bench prints the untrimmed figure beside the trimmed one, and a goal holds the improvement at 10 dB or more.
+     - Not covered yet: the model bench and its goal are not built.
+   * - 6
+     - The model took the transistor gain as an input and was then compared with the same figure, so the agreement row passed by construction.
+     - medium
+     - The model's gain is built from block parameters alone, and the transistor gain is only the reference.
+     - Not covered yet: the model bench is not built.
+   * - 7
+     - The second-order coefficient had two sources that disagree by about 35 dB, because the tail sinks block the transconductor's common-mode IM2.
+     - medium
+     - The model takes α2' only from the whole mixer's single-ended IIP2. The resolution of each deck is shown with the RF off.
+     - The twotone deck at tt with the RF off, recorded in the datasheet notes. The model part is not built yet.
+   * - 8
+     - At -20 dBm per tone, an IIP3 of -4 dBm costs 0.7 to 0.9 dB of gain, which left no margin over 8 dB in the function rows.
+     - medium
+     - IIP3 held at +2 dBm or more and small-signal gain at 9 dB or more at every corner.
+     - Rows ``conversion_gain``, ``iip3`` and ``function``, printed side by side in the README.
+   * - 9
+     - At res bcs and -40 °C a 2 µm wide tap section reaches a 0.051% step, because its contacts have a temperature coefficient of their own.
+     - medium
+     - The tap section is at least 10 µm wide and 50 µm² in area.
+     - Row ``trim_step_temperature`` (trim bench at -40 and 125 °C at every corner).
+   * - 10
+     - The mismatch budget left out that the kit's area draw scales RE as well as IS, so the switching term is 0.52% and the trim range covers 2.2σ, not 2.8σ.
+     - medium
+     - Budget corrected. If the transistor Monte Carlo shows more, each quad device goes to eight instances.
+     - The offset sigma row (30 samples at tt). The model's printed sigmas are not built yet.
+   * - 11
+     - The model picks the trim code with the corner's VBE offsets, which hides their drift with temperature. A sample with 0.80% quad imbalance at typical has 0.60% at slow_cold, so the held code leaves 0.20% and the trim gains 9.5 dB, while a bench that trims at the corner's offsets reports 20 dB.
+     - medium
+     - The model bench must run its mismatch draw at typical as well, and scale each sample's normalized draws by the typical sigmas for the code and by the corner's sigmas for the held run.
+     - Not covered yet: the model bench is not built. The rule stands in its row of ``signoff/pending``.
