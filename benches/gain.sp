@@ -1,7 +1,6 @@
 * Mixer conversion gain, one tone
 .param rf_dbm=-40 lo_dbm=0 iref_ua=50
 .param rf_amp={sqrt(0.1*pow(10, rf_dbm/10))}
-.param lo_amp={sqrt(0.2*pow(10, lo_dbm/10))}
 .include cells/mixer.spice
 
 * Supply, reference and trim code 32
@@ -18,8 +17,8 @@ Crfp RFBP RFP 100p
 Crfn RFBN RFN 100p
 
 * LO from 50 ohm on each pin through DC blocks
-Vlop LOSP 0 sin(0 {lo_amp} 868e6)
-Vlon LOSN 0 sin(0 {-lo_amp} 868e6)
+Vlop LOSP 0 sin(0 {sqrt(0.2*pow(10, lo_dbm/10))} 868e6)
+Vlon LOSN 0 sin(0 {-sqrt(0.2*pow(10, lo_dbm/10))} 868e6)
 Rlop LOSP LOBP 50
 Rlon LOSN LOBN 50
 Clop LOBP LOP 100p

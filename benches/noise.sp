@@ -1,20 +1,19 @@
 * Mixer noise figure estimate, quad held
-.param hold=0.4 if_hz=5e6
 
 * Blocks of the mixer, with the quad bases held by the testbench
 VDD VDD 0 {vdd}
 Iref VDD IREF 50u
 Xbias VDD 0 IREF VBN VBP VGCM VLOCM mixer_bias
 Xgm RFP RFN EP EN VGCM VBN 0 mixer_gm
-Xreplica VDD 0 VBN VBP VBQ mixer_replica
+Xreplica VDD 0 VBN VBP VLOCM VBQ mixer_replica
 Xlo VDD 0 LOP LON LOBP LOBN VLOCM VBN VBQ mixer_lo_buffer
 Xcore VDD 0 IFP IFN BP BN EP EN VDD 0 0 0 0 0 mixer_core
 
 * Quad held in one switching state around VBQ
 Ebp BP HOLDP VBQ 0 1
 Ebn BN HOLDN VBQ 0 1
-Vholdp HOLDP 0 {hold/2}
-Vholdn HOLDN 0 {-hold/2}
+Vholdp HOLDP 0 0.2  $ half of A_LO
+Vholdn HOLDN 0 -0.2
 
 * Quiet LO inputs
 Rlop LOP LOBP0 50
@@ -36,20 +35,22 @@ Cifp IFP 0 1p
 Cifn IFN 0 1p
 
 .control
-let source_density = 4*1.380649e-23*290*50
-
-* Hold one state, then the other
+* Hold one state, then the other, at the 5 MHz IF
 op
-noise v(IFP, IFN) Vrf lin 1 $&if_hz $&if_hz
-let factor_p = 1 + noise1.inoise_spectrum[0]^2/const.source_density
+noise v(IFP, IFN) Vrf lin 1 5meg 5meg
+setplot noise1
+let factor = 1 + inoise_spectrum^2/(4*1.380649e-23*290*50)
+set factor_p = "$&factor"
 alter Vholdp dc = -0.2
 alter Vholdn dc = 0.2
 op
-noise v(IFP, IFN) Vrf lin 1 $&if_hz $&if_hz
-let factor_n = 1 + noise3.inoise_spectrum[0]^2/const.source_density
+noise v(IFP, IFN) Vrf lin 1 5meg 5meg
+setplot noise2
+let factor = 1 + inoise_spectrum^2/(4*1.380649e-23*290*50)
+set factor_n = "$&factor"
 
 * Fold the held figure into the double-sideband one of a square-wave switch
-let nf_held_db = 10*log10((const.factor_p + const.factor_n)/2)
+let nf_held_db = 10*log10(($factor_p + $factor_n)/2)
 let nf_dsb_db = nf_held_db + 10*log10(pi^2/8)
 echo "nf_held_db = $&nf_held_db"
 echo "nf_dsb_db = $&nf_dsb_db"

@@ -1,5 +1,4 @@
 * Trim array, all codes in DC
-.include cells/mixer_core.spice
 
 * Core with the quad held off
 VDD VDD 0 {vdd}

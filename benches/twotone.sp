@@ -1,7 +1,6 @@
 * Mixer two-tone linearity
 .param rf_dbm=-20 lo_dbm=0 iref_ua=50
 .param rf_amp={sqrt(0.1*pow(10, rf_dbm/10))}
-.param lo_amp={sqrt(0.2*pow(10, lo_dbm/10))}
 .include cells/mixer.spice
 
 * Supply, reference and trim code 32
@@ -20,8 +19,8 @@ Crfp RFBP RFP 100p
 Crfn RFBN RFN 100p
 
 * LO from 50 ohm on each pin through DC blocks
-Vlop LOSP 0 sin(0 {lo_amp} 868e6)
-Vlon LOSN 0 sin(0 {-lo_amp} 868e6)
+Vlop LOSP 0 sin(0 {sqrt(0.2*pow(10, lo_dbm/10))} 868e6)
+Vlon LOSN 0 sin(0 {-sqrt(0.2*pow(10, lo_dbm/10))} 868e6)
 Rlop LOSP LOBP 50
 Rlon LOSN LOBN 50
 Clop LOBP LOP 100p
@@ -45,12 +44,12 @@ let vce_peak_v = max(max(vce_p1, vce_n1), max(vce_p2, vce_n2))
 echo "vce_peak_v = $&vce_peak_v"
 
 * Largest voltage across an lv device
-set lv_pairs = ( xdut.ep xdut.en xdut.rfp xdut.rfn xdut.xgm.sp xdut.xgm.sn xdut.vbn xdut.vgcm )
-set lv_pairs = ( $lv_pairs xdut.xbias.nps xdut.xbias.ngs xdut.xbias.nls xdut.xreplica.tap LOTAIL )
-set lv_pairs = ( $lv_pairs xdut.ep,xdut.xgm.sp xdut.en,xdut.xgm.sn xdut.rfp,xdut.xgm.sp xdut.rfn,xdut.xgm.sn )
-set lv_pairs = ( $lv_pairs xdut.ep,xdut.rfp xdut.en,xdut.rfn xdut.xgm.sp,xdut.vbn xdut.xgm.sn,xdut.vbn )
+set lv_pairs = ( xdut.ep xdut.en rfp rfn xdut.xgm.sp xdut.xgm.sn xdut.vbn xdut.vgcm )
+set lv_pairs = ( $lv_pairs xdut.xbias.nps xdut.xbias.ngs xdut.xbias.nls xdut.xreplica.tap xdut.xlo.sink )
+set lv_pairs = ( $lv_pairs xdut.ep,xdut.xgm.sp xdut.en,xdut.xgm.sn rfp,xdut.xgm.sp rfn,xdut.xgm.sn )
+set lv_pairs = ( $lv_pairs xdut.ep,rfp xdut.en,rfn xdut.xgm.sp,xdut.vbn xdut.xgm.sn,xdut.vbn )
 set lv_pairs = ( $lv_pairs xdut.xbias.nps,xdut.vbn xdut.vgcm,xdut.xbias.ngs xdut.xbias.ngs,xdut.vbn )
-set lv_pairs = ( $lv_pairs xdut.xbias.nls,xdut.vbn xdut.xreplica.tap,xdut.vbn LOTAILPAIR )
+set lv_pairs = ( $lv_pairs xdut.xbias.nls,xdut.vbn xdut.xreplica.tap,xdut.vbn xdut.xlo.sink,xdut.vbn )
 let lv_pair_max_v = 0
 foreach pair $lv_pairs
   let lv_pair_max_v = max(lv_pair_max_v, vecmax(abs(v($pair))))

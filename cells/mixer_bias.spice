@@ -1,5 +1,5 @@
 * Mixer bias
-.subckt mixer_bias VDD VSS IREF VBN VBP VGCM VLOCM lo_width=2u
+.subckt mixer_bias VDD VSS IREF VBN VBP VGCM VLOCM lo_width=3.2u
 
 * Reference
 XMREF VBN VBN VSS VSS sg13_lv_nmos w=24u l=1u ng=4        $ VBN unit at 50 uA
@@ -15,13 +15,15 @@ XMPS NPS VBN VSS VSS sg13_lv_nmos w=24u l=1u ng=4         $ VBN unit
 * Transconductor gate bias
 XMGP VGCM VBP VDD VDD sg13_hv_pmos w=40u l=2u ng=4        $ 50 uA from VBP
 XMGR VGCM VGCM NGS VSS sg13_lv_nmos w=30u l=0.2u ng=6     $ M1 replica, width over twenty
-XMGS NGS VBN VSS VSS sg13_lv_nmos w=24u l=1u ng=4         $ tail replica, one VBN unit
+XMGS NGS NGS VSS VSS sg13_lv_nmos w=24u l=1u ng=4         $ tail replica as a diode, so VGCM is a low-impedance node
 XCG VGCM VSS cap_cmim w=50u l=50u                         $ 3.7 pF
 
 * LO buffer gate bias
-XMLP VLOCM VBP VDD VDD sg13_hv_pmos w=40u l=2u ng=4       $ 50 uA from VBP
-XMLR VLOCM VLOCM NLS VSS sg13_hv_nmos w={lo_width} l=0.45u  $ LO pair replica at 25 uA/um, resize with the pair
-XMLS NLS VBN VSS VSS sg13_lv_nmos w=24u l=1u ng=4         $ tail replica, one VBN unit
+* Two units here, because VLOCM also charges the LO input's DC blocks through
+* the termination, and at one unit the supply ramp took over a microsecond.
+XMLP VLOCM VBP VDD VDD sg13_hv_pmos w=80u l=2u ng=8       $ 100 uA, two VBP units
+XMLR VLOCM VLOCM NLS VSS sg13_hv_nmos w={lo_width} l=0.45u  $ cascode replica at 31 uA/um, so the sink drain sits at VBN
+XMLS NLS NLS VSS VSS sg13_lv_nmos w=48u l=1u ng=8         $ tail replica as a diode, two VBN units
 XCL VLOCM VSS cap_cmim w=50u l=50u                        $ 3.7 pF
 
 .ends mixer_bias

@@ -12,8 +12,8 @@ XMN DRN LON TAIL VSS sg13_hv_nmos w=160u l=0.45u ng=16   $ matches XMP
 * Tail
 * The cascode hides the sink's drain capacitance from the common source, which
 * follows the higher gate at twice the LO rate and would add LO-dependent current.
-XMC TAIL VLOCM SINK VSS sg13_hv_nmos w=120u l=0.45u ng=12  $ holds the sink drain near 0.18 V
-XMT SINK VBN VSS VSS sg13_lv_nmos w=1056u l=1u ng=176      $ 2 mA at VDS 0.18 V, forty-four VBN units
+XMC TAIL VLOCM SINK VSS sg13_hv_nmos w=120u l=0.45u ng=12  $ holds the sink drain at VBN with the bias replica
+XMT SINK VBN VSS VSS sg13_lv_nmos w=960u l=1u ng=160        $ 2 mA, forty VBN units
 
 * Loads
 XRLP VDD DRP VSS rppd w=10u l=7.2u                       $ 195 ohm, sets A_LO with the tail
