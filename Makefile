@@ -12,15 +12,16 @@ test: all unit signoff
 
 unit:
 	tclsh tests/test_tones.tcl
+	tclsh tests/test_bench_times.tcl
 
 signoff:
-	@status=0; \
+	@mkdir -p build; \
+	status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; \
+		signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; \
-	tclsh tests/bench_times.tcl; \
 	exit $$status
 
 # Two tones at the typical corner

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any circuit was drawn, by people who had no part in it. They worked concrete cases by hand from the kit's model cards and reported faults they could show. The table keeps each finding, its fix and the test or run that now covers it. Findings whose cover is a part not yet built say so.
+The plan was reviewed against the specification before any circuit was drawn. Each finding is a concrete failing case, worked from the kit's model cards without simulation. The table keeps each finding, its fix and the test or run that now covers it. Where the cover is a part not built yet, the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -26,11 +26,11 @@ The plan was read against the specification before any circuit was drawn, by peo
      - The CPU budget did not close. Two trim arrays of 126 switches and 126 resistors make every transient four to six times slower, and the model's own transistor runs take its whole budget.
      - high
      - Each trim bit is one rppd with m = 2^k and one switch of scaled width in the schematic. The model's samples run in one ngspice session.
-     - CI prints the run time of every bench and of the whole run. The model part is not built yet.
+     - CI prints the run time of every bench and of the whole run. A whole run on 2026-12-23 took 61 CPU minutes and 8 minutes on 8 cores, with the idle bench (63 runs) the largest part. The model part is not built yet.
    * - 4
      - With IREF absent or late at 2.625 V every mirror is off, the replica's sink sees the full supply, and leakage alone splits 2.6 V between M1 and the quad.
      - high
-     - An hv pull-down holds VBQ, BP and BN at VSS without bias current, and every device that can see more than 1.32 V with the bias off is sg13_hv.
+     - A clamp in mixer_replica holds VBQ, and through the bias resistors BP and BN, at VSS while VLOCM is zero, that is while IREF is absent. Every device that can see more than 1.32 V with the bias off is sg13_hv. A first weak pull-down let the supply ramp lift the emitters to 1.41 V (see the design failures).
      - Rows ``lv_pair_bias_off`` (IREF at 0) and ``lv_pair_late_reference`` (IREF 300 ns after the supply), both at -40 and 125 °C at every corner.
    * - 5
      - Under the kit's mismatch set the untrimmed 5th-percentile IIP2 is already +63 to +67 dBm, so the trimmed row passes with no trim, a fixed code or a reversed trim.
@@ -46,7 +46,7 @@ The plan was read against the specification before any circuit was drawn, by peo
      - The second-order coefficient had two sources that disagree by about 35 dB, because the tail sinks block the transconductor's common-mode IM2.
      - medium
      - The model takes α2' only from the whole mixer's single-ended IIP2. The resolution of each deck is shown with the RF off.
-     - The twotone deck at tt with the RF off, recorded in the datasheet notes. The model part is not built yet.
+     - The twotone deck at tt was run once outside CI with the RF off (rf_dbm at -300) on 2026-12-23, schematic. The 3 MHz floor on IFP and IFN was 3.3 µV (-109.7 dBV), against an IM2 of 112 µV and 105 µV (-79.0 and -79.6 dBV) with -20 dBm per tone, so the floor lies 30 dB under the IM2. The model part is not built yet.
    * - 8
      - At -20 dBm per tone, an IIP3 of -4 dBm costs 0.7 to 0.9 dB of gain, which left no margin over 8 dB in the function rows.
      - medium

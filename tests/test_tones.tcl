@@ -7,6 +7,9 @@ source [file join $here .. benches tones.tcl]
 set passed 0
 set failed 0
 set misses {}
+
+# Cases known to fail, printed as misses without failing the run
+set listed_misses {}
 set scratch [file join [pwd] build tests tones]
 file mkdir $scratch
 set pi [expr {acos(-1)}]
@@ -152,8 +155,13 @@ must_fail uneven_time {tones::gain [tones::read_table $path]} "*off the uniform 
 set path [write_case silent [dict create rfd "0.01*cos($w1)" ifp "0" ifn "0"]]
 must_fail zero_output {tones::gain [tones::read_table $path]} "*zero amplitude"
 
-if {[llength $misses]} {
-    puts "misses: $misses"
+set unlisted {}
+foreach name $misses {
+    if {$name in $listed_misses} {
+        puts "listed miss: $name"
+    } else {
+        lappend unlisted $name
+    }
 }
 puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+exit [expr {[llength $unlisted] > 0}]

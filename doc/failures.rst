@@ -1,0 +1,43 @@
+Design failures
+===============
+
+Each note gives the failure as it was first seen, its cause and the fix. Figures come from the schematic at the corner named.
+
+Emitters rose past 1.32 V with the bias absent
+----------------------------------------------
+
+With IREF at 0 or arriving 300 ns late, the idle bench at tt and 125 °C read 1.41 V on the quad emitters EP and EN, the drains of the sg13_lv pair. The pull-down on VBQ was a long hv NMOS of about 300 kΩ. The supply ramp lifts the LO buffer's drains, and their coupling capacitors drive about 120 µA into the bases and VBQ, which the weak pull-down could not hold, so VBQ reached 1.8 V and the emitters followed one VBE below the bases.
+
+The weak pull-down was replaced by a clamp in mixer_replica. An hv NMOS of 4/0.5 µm holds VBQ at VSS, and its gate is pulled to VDD by a long PMOS and a 0.2 pF capacitor that follows the ramp. VLOCM, which is zero whenever IREF is absent, turns the clamp off once the bias is up. The same case then read 0.41 V on the emitters.
+
+VGCM and VLOCM settled in microseconds
+--------------------------------------
+
+After a supply ramp, VGCM was still at 0.23 V of its 0.73 V at 1 µs (tt, 125 °C). In mixer_bias the tail replica under each generator was a sink biased from VBN below a 50 µA PMOS source, so the output level was set by the ratio of two current sources. The node was high-impedance and its level moved with their mismatch.
+
+The tail replicas are now diode-connected, so each output is two VGS drops above VSS with an impedance of a few kilohms. The source of M1 still sits at VBN, as before.
+
+VLOCM was slow to charge the LO DC blocks
+-----------------------------------------
+
+The LO termination returns to VLOCM, so VLOCM charges the bench's LO DC blocks at power-up. At 50 µA this took over a microsecond, and the idle window was not settled. The VLOCM generator now runs at 100 µA (two VBP units), which keeps the bias current at 0.25 mA, and the idle bench uses 10 pF DC blocks, which cost the LO 0.15 dB at the pins. VLOCM is then settled within 0.8 µs at tt and 125 °C.
+
+LO tail current 10% high
+------------------------
+
+The LO buffer's tail sink of forty-four units was sized for a drain at 0.18 V, but its drain settled at 0.42 V once VLOCM was fixed, and the tail carried 2.3 mA. The VLOCM replica was resized to 3.2 µm, so that the sink drain sits at VBN over the corners (0.33 V against 0.33 V at tt), and the sink went to forty units for 2.0 mA.
+
+LO levels 3 dB high in the first LO buffer sizing
+-------------------------------------------------
+
+The first LO buffer sizing took the LO pin amplitude for a 50 Ω load, which is 3 dB high for the 100 Ω differential termination. The benches set the source so that the differential pin amplitude is sqrt(0.2 · 10^(P/10)) V for P in dBm, which is 0.316 V at -3 dBm and 0.631 V at +3 dBm.
+
+Idle measures failed to parse
+-----------------------------
+
+The first idle deck used ``meas`` on ``v(IFP, IFN)``, which ngspice's measure does not accept, and it named the RF pins inside the mixer instance. Every run then lost offset_mv and m1_vds_min_v. The deck now measures vectors made with ``let``, and names the pins at the top level.
+
+Noise figure over the stretch row
+---------------------------------
+
+The .noise estimate of the double-sideband noise figure is 16.3 dB at tt and 17.5 dB at fast_hot, against the 12 dB stretch row. At tt with the quad held, the 125 Ω degeneration resistor and the two tail sinks give two thirds of the output noise. Each tail sits on its own source node, with the degeneration resistor between them, so its noise current reaches the output differentially. The 50 Ω on-chip termination alone costs 3 dB. No fix is made yet. A lower-noise tail would need more headroom than the 0.33 V that the sink has at tt.

@@ -1,0 +1,81 @@
+# Trimmable 868 MHz downconversion mixer
+
+This IP is a double-balanced downconversion mixer for the direct-conversion 868 MHz receiver of an automotive keyless-entry chip, on IHP SG13G2 at 2.5 V. An sg13_lv transconductor with resistive degeneration drives an npn13G2 switching quad with rppd loads, and a limiting sg13_hv buffer drives the quad from the LO. A 6-bit binary rppd trim array on one load adds a controllable mismatch that cancels the mixer's own imbalance, which is what sets the second-order intercept after trim. The method follows the balancing-factor analysis of "Characterization of IIP2 and DC-Offsets in Transconductance Mixers" (Kivekäs, Pärssinen, Halonen), Sections II and IV.
+
+```
+  RFP, RFN ──► mixer_gm ──── EP, EN ────► mixer_core ──── IFP, IFN ──► 1 pF each
+                 ▲ VGCM, VBN               ▲ BP, BN   ▲ TRIM5..TRIM0
+  LOP, LON ──► mixer_lo_buffer ────────────┘
+                 ▲ VLOCM, VBN, VBQ
+  IREF ──────► mixer_bias ──── VBN, VBP, VGCM, VLOCM
+                 └──────────► mixer_replica ──── VBQ
+```
+
+The replica sets the quad's base level to VBE plus 0.46 times the collector level, so the quad's collector-emitter voltage stays near 0.85 V while the supply and the load drop move. When IREF is absent, a clamp in the replica holds the quad bases at VSS, so no sg13_lv device sees more than 1.32 V.
+
+## Results
+
+Every figure below comes from the schematic (transistors with the kit's estimated wire loads), from one `signoff run signoff/mixer.toml` on 2026-12-23 at the locked corners tt (27 °C, 2.5 V), slow_cold (ss, -40 °C, 2.375 V) and fast_hot (ff, 125 °C, 2.625 V). No row has been judged on an extracted layout or on the model yet.
+
+| Row | Limit | Worst | Corner | View |
+|---|---|---|---|---|
+| Conversion gain, -40 dBm | at least 8 dB | 10.46 dB | fast_hot | schematic (the specification asks for extracted) |
+| Conversion gain, -20 dBm per tone (function) | at least 8 dB | 10.42 dB | fast_hot | schematic |
+| Single-ended IIP2, no mismatch | at least +18 dBm | +33.9 dBm | fast_hot | schematic |
+| IIP3 | at least -5 dBm | +6.9 dBm | tt | schematic |
+| Peak npn13G2 VCE, -20 dBm per tone | at most 1.3 V | 1.235 V | fast_hot | schematic (the specification asks for extracted) |
+| Trim step | at most 0.05% | 0.0440% | tt | schematic (the specification asks for extracted) |
+| Trim range up and down | at least ±1% | +1.274%, -1.150% | slow_cold | schematic (the specification asks for extracted) |
+| Supply current | at most 8 mA | 4.67 mA | tt | schematic |
+| IIP2 after trim, 5th percentile of 200 samples | at least +55 dBm | not measured | | model, not built yet |
+| Model gain against the transistors | within 1 dB | not measured | | model, not built yet |
+| Output offset sigma before trim (stretch) | at most 5 mV | 2.67 mV | tt, 30 samples | schematic |
+| DSB noise figure, an estimate from .noise (stretch) | at most 12 dB | 17.5 dB, missed | fast_hot | schematic |
+
+The project adds rows of its own on the headroom of the sg13_lv devices and on the trim step at both ends of the temperature range.
+
+| Own row | Limit | Worst | Where |
+|---|---|---|---|
+| Largest sg13_lv terminal-pair voltage, supply ramped from 0 V, LO at -3 and +3 dBm, -40 and 125 °C | at most 1.32 V | 1.027 V | fast_hot, +3 dBm, -40 °C |
+| The same with IREF absent | at most 1.32 V | 1.204 V | fast_hot, -40 °C |
+| The same with IREF 300 ns after the supply | at most 1.32 V | 1.204 V | fast_hot, -40 °C |
+| The same with -20 dBm per tone | at most 1.32 V | 1.004 V | fast_hot |
+| Trim step at -40 and 125 °C | at most 0.05% | 0.0447% | fast_hot, -40 °C |
+
+Rows that miss, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | 2.5 V ±5% |
+| VSS | ground | substrate and ground |
+| RFP, RFN | input | RF from 50 Ω through a DC block, 50 Ω differential termination on chip |
+| LOP, LON | input | 868 MHz LO from 50 Ω through a DC block, 100 Ω differential termination, -3 to +3 dBm |
+| IFP, IFN | output | IF into the next baseband stage, 1 pF each |
+| IREF | input | 50 µA into the pin, which sits at 1.16 to 1.50 V over the corners |
+| TRIM5 to TRIM0 | input | static trim code, 0 V or VDD; code 32 balances the loads and a higher code raises the IFP load |
+
+## Getting started
+
+You need the tools of this machine: ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, Tcl 8.6, GNU make, and `signoff`, the sign-off command, which the project needs and does not contain. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+Run the two-tone bench at the typical corner, which prints its figures:
+
+    make twotone
+
+Run the tests of the measurement scripts and then `signoff run` on every configuration in `signoff/`:
+
+    make test
+
+`.ci/run` installs the packages it needs, runs `make test`, and prints the time of each bench and of the whole run.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| cells/ | one subcircuit a block, and mixer.spice, the top level that wires them |
+| benches/ | the ngspice decks and tones.tcl, the tone measurement |
+| signoff/ | mixer.limits.toml (the locked copy), mixer.toml, pending |
+| tests/ | tests of the measurement scripts, and their cases |
+| doc/ | design_review.rst and failures.rst |
