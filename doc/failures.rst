@@ -25,12 +25,7 @@ The LO termination returns to VLOCM, so VLOCM charges the bench's LO DC blocks a
 LO tail current 10% high
 ------------------------
 
-The LO buffer's tail sink of forty-four units was sized for a drain at 0.18 V, but its drain settled at 0.42 V once VLOCM was fixed, and the tail carried 2.3 mA. The VLOCM replica was resized to 3.2 µm, so that the sink drain sits at VBN over the corners (0.33 V against 0.33 V at tt), and the sink went to forty units for 2.0 mA.
-
-LO levels 3 dB high in the first LO buffer sizing
--------------------------------------------------
-
-The first LO buffer sizing took the LO pin amplitude for a 50 Ω load, which is 3 dB high for the 100 Ω differential termination. The benches set the source so that the differential pin amplitude is sqrt(0.2 · 10^(P/10)) V for P in dBm, which is 0.316 V at -3 dBm and 0.631 V at +3 dBm.
+The LO buffer's tail sink of forty-four units was sized for a drain at 0.18 V, but its drain settled at 0.42 V once VLOCM was fixed, and the tail carried 2.3 mA. The VLOCM replica was resized to 3.2 µm, so that the sink drain sits at VBN over the corners (0.34 V against a VBN of 0.33 V at tt), and the sink went to forty units for 2.0 mA.
 
 Idle measures failed to parse
 -----------------------------
