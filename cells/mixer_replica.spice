@@ -3,7 +3,7 @@
 
 * Diode stacked on the divider tap
 XMF VBQ VBP VDD VDD sg13_hv_pmos w=40u l=2u ng=4      $ 50 uA, one VBP unit; drain sees VDD with the bias off
-XQD VBQ VBQ TAP VSS npn13G2                           $ one instance at a fifth of the quad's on density, 42 mV low at 27 C
+XQD VBQ VBQ TAP VSS npn13G2                           $ one instance at a fifth of the quad's on density
 
 * Tap at k times the collector level
 XR1 VDD TAP VSS rppd w=2u l=39u                       $ 5.1 kohm, sets k = 0.46 with XR2

@@ -36,3 +36,8 @@ Noise figure over the stretch row
 ---------------------------------
 
 The .noise estimate of the double-sideband noise figure is 16.3 dB at tt and 17.5 dB at fast_hot, against the 12 dB stretch row. At tt with the quad held, the 125 Ω degeneration resistor and the two tail sinks give two thirds of the output noise. Each tail sits on its own source node, with the degeneration resistor between them, so its noise current reaches the output differentially. The 50 Ω on-chip termination alone costs 3 dB. No fix is made yet. A lower-noise tail would need more headroom than the 0.33 V that the sink has at tt.
+
+Trim deck loaded its own copy of the core
+-----------------------------------------
+
+The first trim deck included cells/mixer_core.spice itself, on top of the netlist that signoff supplies. Once the core is extracted, that copy would have replaced the extracted netlist without any sign. The deck now uses only the netlist that signoff supplies.
