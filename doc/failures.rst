@@ -40,4 +40,4 @@ The .noise estimate of the double-sideband noise figure is 16.3 dB at tt and 17.
 Trim deck loaded its own copy of the core
 -----------------------------------------
 
-The first trim deck included cells/mixer_core.spice itself, on top of the netlist that signoff supplies. Once the core is extracted, that copy would have replaced the extracted netlist without any sign. The deck now uses only the netlist that signoff supplies.
+The first trim deck included cells/mixer_core.spice itself, on top of the netlist that signoff supplies. Two definitions of one subcircuit then reach ngspice, and once the core is extracted the deck's copy could stand in for the extracted netlist. The deck now uses only the netlist that signoff supplies.
