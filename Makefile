@@ -13,6 +13,7 @@ test: all unit signoff
 unit:
 	tclsh tests/test_tones.tcl
 	tclsh tests/test_bench_times.tcl
+	tclsh tests/test_trim_im2.tcl
 
 signoff:
 	@mkdir -p build; \
@@ -23,6 +24,16 @@ signoff:
 		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; \
 	exit $$status
+
+# Shortest benches at the crossings of the ranges, outside CI
+.PHONY: crossings
+crossings:
+	tclsh sweeps/crossings.tcl $(BENCHES)
+
+# Trim vector and seeded trim search at transistor level, outside CI
+.PHONY: trim-im2
+trim-im2:
+	tclsh sweeps/trim_im2.tcl $(SAMPLES)
 
 # Two tones at the typical corner
 twotone:

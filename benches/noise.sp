@@ -1,55 +1,62 @@
 * Mixer noise figure estimate, quad held
+.param lo_dbm=0 iref_ua=50
+.include cells/mixer.spice
 
-* Blocks of the mixer, with the quad bases held by the testbench
+* Supply, reference and trim code 32
 VDD VDD 0 {vdd}
-Iref VDD IREF 50u
-Xbias VDD 0 IREF VBN VBP VGCM VLOCM mixer_bias
-Xgm RFP RFN EP EN VGCM VBN 0 mixer_gm
-Xreplica VDD 0 VBN VBP VLOCM VBQ mixer_replica
-Xlo VDD 0 LOP LON LOBP LOBN VLOCM VBN VBQ mixer_lo_buffer
-Xcore VDD 0 IFP IFN BP BN EP EN VDD 0 0 0 0 0 mixer_core
+Iref VDD IREF {iref_ua*1u}
+Xdut VDD 0 RFP RFN LOP LON IFP IFN IREF VDD 0 0 0 0 0 mixer
 
-* Quad held in one switching state around VBQ
-Ebp BP HOLDP VBQ 0 1
-Ebn BN HOLDN VBQ 0 1
-Vholdp HOLDP 0 0.2  $ half of A_LO
-Vholdn HOLDN 0 -0.2
+* RF from a noiseless balanced 50 ohm source
+Vrf RFSP RFSN dc 0 ac 1
+Rrfp RFSP RFP 25 noisy=0
+Rrfn RFSN RFN 25 noisy=0
 
-* Quiet LO inputs
-Rlop LOP LOBP0 50
-Rlon LON LOBN0 50
-Clop LOBP0 0 100p
-Clon LOBN0 0 100p
-
-* RF from a noiseless 50 ohm differential source
-Vrf RFS 0 dc 0 ac 1
-Erfp RFSP 0 RFS 0 0.5
-Erfn RFSN 0 RFS 0 -0.5
-Rrfp RFSP RFBP 25 noisy=0
-Rrfn RFSN RFBN 25 noisy=0
-Crfp RFBP RFP 1u
-Crfn RFBN RFN 1u
+* LO from a balanced 50 ohm source, stepped to its crest at 1 us
+* The coupling caps in the LO buffer are open at DC, so a DC level at the LO pins
+* alone would leave both quad bases at VBQ. The operating point is therefore the
+* end of a transient, in which the bias settles with the LO balanced and a 50 ps
+* step to the crest then reaches the bases through the coupling caps.
+Itimer 0 TIMER 1u
+Ctimer TIMER 0 1p
+Vcrest CREST 0 {2*sqrt(0.2*pow(10, lo_dbm/10))}
+Vstate STATE 0 1
+Blo LOSP LOSN V = v(CREST) * v(STATE) * min(max((v(TIMER) - 1)/50e-6, 0), 1)
+Rlop LOSP LOP 50
+Rlon LOSN LON 50
 
 * Next baseband stage
 Cifp IFP 0 1p
 Cifn IFN 0 1p
 
+* Keep KLU out, because it breaks .noise
+.option sparse
+
 .control
+* Take every operating point from the end of a 1.002 us transient
+* The DC iterations are skipped, because they would settle the balanced state.
+* The point lies 2 ns after the step, because ngspice's VBIC model passes the
+* conductances of its last time step to the small-signal analysis, and these
+* carry the companion of its charges until the step has grown back to 1 ns.
+optran 0 0 0 1n 1.002u 0
+
 * Hold one state, then the other, at the 5 MHz IF
 op
+let swing = v(xdut.BP) - v(xdut.BN)
+echo "base_diff_p_v = $&swing"
 noise v(IFP, IFN) Vrf lin 1 5meg 5meg
-setplot noise1
 let factor = 1 + inoise_spectrum^2/(4*1.380649e-23*290*50)
 set factor_p = "$&factor"
-alter Vholdp dc = -0.2
-alter Vholdn dc = 0.2
+alter Vstate dc = -1
 op
+let swing = v(xdut.BP) - v(xdut.BN)
+echo "base_diff_n_v = $&swing"
 noise v(IFP, IFN) Vrf lin 1 5meg 5meg
-setplot noise2
 let factor = 1 + inoise_spectrum^2/(4*1.380649e-23*290*50)
 set factor_n = "$&factor"
 
 * Fold the held figure into the double-sideband one of a square-wave switch
+* Both figures are estimates, because ngspice has no periodic noise analysis.
 let nf_held_db = 10*log10(($factor_p + $factor_n)/2)
 let nf_dsb_db = nf_held_db + 10*log10(pi^2/8)
 echo "nf_held_db = $&nf_held_db"

@@ -79,8 +79,8 @@ proc tones::window {columns frequencies} {
     return [list $start $step [expr {$count - 1}]]
 }
 
-# Evaluate the amplitude of one exact bin
-proc tones::amplitude {samples window frequency} {
+# Evaluate one exact bin as a cosine phasor referred to t = 0
+proc tones::phasor {samples window frequency} {
     lassign $window start step count
     set omega [expr {2.0 * acos(-1) * $frequency * $step}]
     set real 0.0
@@ -91,7 +91,17 @@ proc tones::amplitude {samples window frequency} {
         set real [expr {$real + $value * cos($phase)}]
         set imaginary [expr {$imaginary - $value * sin($phase)}]
     }
-    return [expr {2.0 * hypot($real, $imaginary) / $count}]
+
+    # Turn the window's start back to t = 0
+    set shift [expr {-2.0 * acos(-1) * $frequency * $start}]
+    set scale [expr {2.0 / $count}]
+    return [list [expr {$scale * ($real * cos($shift) - $imaginary * sin($shift))}] \
+        [expr {$scale * ($real * sin($shift) + $imaginary * cos($shift))}]]
+}
+
+proc tones::amplitude {samples window frequency} {
+    lassign [phasor $samples $window $frequency] real imaginary
+    return [expr {hypot($real, $imaginary)}]
 }
 
 proc tones::db {ratio} {
@@ -137,7 +147,9 @@ proc tones::gain {columns} {
 }
 
 # Measure gain, IIP3 and single-ended IIP2 from two tones
-proc tones::twotone {columns} {
+# With the run of inverted RF drive as well, the differential IM2 is the mean of
+# both runs, which cancels the odd-order products that also land at 3 MHz.
+proc tones::twotone {columns {inverted {}}} {
     variable lo_hz
     variable tone1_hz
     variable tone2_hz
@@ -180,17 +192,78 @@ proc tones::twotone {columns} {
         dict set result iip2_${side}_dbm [expr {$pin + $level - [db [amplitude $samples $window $im2]]}]
     }
     dict set result iip2_se_dbm [expr {min([dict get $result iip2_p_dbm], [dict get $result iip2_n_dbm])}]
+
+    # Second order on the differential output, as a phasor
+    lassign [phasor $differential $window $im2] real imaginary
+    if {$inverted ne {}} {
+        set other [window $inverted [list $tone1_hz $tone2_hz $if1 $if2 $im2]]
+        if {$other ne $window} {
+            error "inverted run has another time window"
+        }
+        foreach frequency [list $tone1_hz $tone2_hz] {
+            lassign [phasor $rf $window $frequency] a_real a_imaginary
+            lassign [phasor [column $inverted rfd] $window $frequency] b_real b_imaginary
+            if {hypot($a_real + $b_real, $a_imaginary + $b_imaginary) > 0.01 * hypot($a_real, $a_imaginary)} {
+                error "inverted run does not carry the inverted RF drive at $frequency Hz"
+            }
+        }
+        lassign [phasor [difference [column $inverted ifp] [column $inverted ifn]] $window $im2] b_real b_imaginary
+        dict set result im2_odd_uv [expr {0.5e6 * hypot($real - $b_real, $imaginary - $b_imaginary)}]
+        dict set result im2_odd_re_uv [expr {0.5e6 * ($real - $b_real)}]
+        dict set result im2_odd_im_uv [expr {0.5e6 * ($imaginary - $b_imaginary)}]
+        set real [expr {0.5 * ($real + $b_real)}]
+        set imaginary [expr {0.5 * ($imaginary + $b_imaginary)}]
+    }
+    set magnitude [expr {hypot($real, $imaginary)}]
+    dict set result im2_diff_uv [expr {1e6 * $magnitude}]
+    dict set result im2_diff_re_uv [expr {1e6 * $real}]
+    dict set result im2_diff_im_uv [expr {1e6 * $imaginary}]
+    dict set result im2_diff_deg [expr {atan2($imaginary, $real) * 180.0 / acos(-1)}]
+    dict set result iip2_diff_dbm [expr {$pin + $fundamental - [db $magnitude]}]
     return $result
 }
 
+# Compare the differential IM2 before and after trim
+# The trimmed run has the upright drive only, so the odd-order part measured at
+# the untrimmed code is taken off it.
+proc tones::trim {upright inverted trimmed} {
+    set before [twotone $upright $inverted]
+    set time [dict get $upright time]
+    if {[lindex $time 0] != [lindex [dict get $trimmed time] 0] || [llength $time] != [llength [dict get $trimmed time]]} {
+        error "trimmed run has another time window"
+    }
+    set after [twotone $trimmed]
+    set real [expr {[dict get $after im2_diff_re_uv] - [dict get $before im2_odd_re_uv]}]
+    set imaginary [expr {[dict get $after im2_diff_im_uv] - [dict get $before im2_odd_im_uv]}]
+    set magnitude [expr {hypot($real, $imaginary)}]
+    set trimmed_iip2 [expr {[dict get $after iip2_diff_dbm] + [db [dict get $after im2_diff_uv]] - [db $magnitude]}]
+    return [dict create \
+        im2_untrimmed_uv [dict get $before im2_diff_uv] \
+        im2_untrimmed_re_uv [dict get $before im2_diff_re_uv] \
+        im2_untrimmed_im_uv [dict get $before im2_diff_im_uv] \
+        im2_odd_uv [dict get $before im2_odd_uv] \
+        iip2_untrimmed_dbm [dict get $before iip2_diff_dbm] \
+        im2_trimmed_uv $magnitude \
+        im2_trimmed_re_uv $real \
+        im2_trimmed_im_uv $imaginary \
+        iip2_trimmed_dbm $trimmed_iip2 \
+        trim_gain_db [expr {$trimmed_iip2 - [dict get $before iip2_diff_dbm]}]]
+}
+
 proc tones::main {arguments} {
-    if {[llength $arguments] != 2 || [lindex $arguments 0] ni {gain twotone}} {
-        puts stderr "usage: tones.tcl gain|twotone FILE"
+    set mode [lindex $arguments 0]
+    if {!(($mode eq "gain" && [llength $arguments] == 2) ||
+          ($mode eq "twotone" && [llength $arguments] in {2 3}) ||
+          ($mode eq "trim" && [llength $arguments] == 4))} {
+        puts stderr "usage: tones.tcl gain FILE | twotone FILE ?INVERTED_FILE? | trim UPRIGHT INVERTED TRIMMED"
         exit 2
     }
-    lassign $arguments mode path
     if {[catch {
-        set figures [$mode [read_table $path]]
+        set tables {}
+        foreach path [lrange $arguments 1 end] {
+            lappend tables [read_table $path]
+        }
+        set figures [$mode {*}$tables]
     } message]} {
         puts stderr "tones: $message"
         exit 1

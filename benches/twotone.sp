@@ -1,34 +1,9 @@
 * Mixer two-tone linearity
-.param rf_dbm=-20 lo_dbm=0 iref_ua=50
-.param rf_amp={sqrt(0.1*pow(10, rf_dbm/10))}
-.include cells/mixer.spice
+.include benches/twotone_sources.inc
 
-* Supply, reference and trim code 32
-VDD VDD 0 {vdd}
-Iref VDD IREF {iref_ua*1u}
-Xdut VDD 0 RFP RFN LOP LON IFP IFN IREF VDD 0 0 0 0 0 mixer
-
-* Two RF tones from 50 ohm differential through DC blocks
-Vrfp1 RFSP1 0 sin(0 {rf_amp} 870e6)
-Vrfp2 RFSP RFSP1 sin(0 {rf_amp} 873e6)
-Vrfn1 RFSN1 0 sin(0 {-rf_amp} 870e6)
-Vrfn2 RFSN RFSN1 sin(0 {-rf_amp} 873e6)
-Rrfp RFSP RFBP 25
-Rrfn RFSN RFBN 25
-Crfp RFBP RFP 100p
-Crfn RFBN RFN 100p
-
-* LO from 50 ohm on each pin through DC blocks
-Vlop LOSP 0 sin(0 {sqrt(0.2*pow(10, lo_dbm/10))} 868e6)
-Vlon LOSN 0 sin(0 {-sqrt(0.2*pow(10, lo_dbm/10))} 868e6)
-Rlop LOSP LOBP 50
-Rlon LOSN LOBN 50
-Clop LOBP LOP 100p
-Clon LOBN LON 100p
-
-* Next baseband stage
-Cifp IFP 0 1p
-Cifn IFN 0 1p
+* Nodes of the figures only
+.save v(RFP) v(RFN) v(IFP) v(IFN) v(xdut.EP) v(xdut.EN) v(xdut.xgm.SP) v(xdut.xgm.SN) v(xdut.VBN) v(xdut.VGCM)
+.save v(xdut.xbias.NPS) v(xdut.xbias.NGS) v(xdut.xbias.NLS) v(xdut.xreplica.TAP) v(xdut.xlo.SINK)
 
 .tran 25p 1.5u 500n 25p
 

@@ -2,24 +2,40 @@
 .subckt mixer_core VDD VSS IFP IFN BP BN EP EN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
 * Switching quad
-* Every device is four separate instances, never m=, because the kit draws
+* Every device is eight separate instances, never m=, because the kit draws
 * its area sigma once per instance and m= copies share that draw.
-XQ1A IFP BP EP VSS npn13G2 $ 0.25 mA per instance with the pair fully on
+XQ1A IFP BP EP VSS npn13G2 $ 0.125 mA per instance with the pair fully on
 XQ1B IFP BP EP VSS npn13G2
 XQ1C IFP BP EP VSS npn13G2
 XQ1D IFP BP EP VSS npn13G2
+XQ1E IFP BP EP VSS npn13G2
+XQ1F IFP BP EP VSS npn13G2
+XQ1G IFP BP EP VSS npn13G2
+XQ1H IFP BP EP VSS npn13G2
 XQ2A IFN BN EP VSS npn13G2
 XQ2B IFN BN EP VSS npn13G2
 XQ2C IFN BN EP VSS npn13G2
 XQ2D IFN BN EP VSS npn13G2
+XQ2E IFN BN EP VSS npn13G2
+XQ2F IFN BN EP VSS npn13G2
+XQ2G IFN BN EP VSS npn13G2
+XQ2H IFN BN EP VSS npn13G2
 XQ3A IFP BN EN VSS npn13G2
 XQ3B IFP BN EN VSS npn13G2
 XQ3C IFP BN EN VSS npn13G2
 XQ3D IFP BN EN VSS npn13G2
+XQ3E IFP BN EN VSS npn13G2
+XQ3F IFP BN EN VSS npn13G2
+XQ3G IFP BN EN VSS npn13G2
+XQ3H IFP BN EN VSS npn13G2
 XQ4A IFN BP EN VSS npn13G2
 XQ4B IFN BP EN VSS npn13G2
 XQ4C IFN BP EN VSS npn13G2
 XQ4D IFN BP EN VSS npn13G2
+XQ4E IFN BP EN VSS npn13G2
+XQ4F IFN BP EN VSS npn13G2
+XQ4G IFN BP EN VSS npn13G2
+XQ4H IFN BP EN VSS npn13G2
 
 * Load RL_P
 XRTP VDD TAPP VSS rppd w=12u l=6u $ 136 ohm tap, contacts 4.3% of it

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit was drawn. Each finding is a concrete failing case, worked from the kit's model cards without simulation. The table keeps each finding, its fix and the test or run that now covers it. Where the cover is a part not built yet, the table says so.
+The plan was reviewed against the specification before any circuit was drawn. Each finding of that review (1 to 11) is a concrete failing case, worked from the kit's model cards without simulation. The first circuit was then measured (12 to 16), and the change to eight quad instances that followed was reviewed in the same way, with four transients of its own at fast_hot (17 to 19). The table keeps each finding, its fix and the test or run that now covers it. Where the cover is a part not built yet, or the fault is still open, the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,43 @@ The plan was reviewed against the specification before any circuit was drawn. Ea
      - medium
      - The model bench must run its mismatch draw at typical as well, and scale each sample's normalized draws by the typical sigmas for the code and by the corner's sigmas for the held run.
      - Not covered yet: the model bench is not built. The rule stands in its row of ``signoff/pending``.
+   * - 12
+     - The trim cannot reach the natural imbalance. On the first circuit at tt, 16 seeded samples gave a differential IM2 of 0.5 to 16.5 µV at code 32, while the trim's half span was 1.1 to 1.2 µV.
+     - high
+     - A budget of the natural IM2 by device parameter showed the quad's own mechanisms at 4.0 µV for a 5% area shift of one device. Each quad device is now eight instances, which brings that figure to 0.21 µV (see the differential IM2 records).
+     - Own row ``trim_reach`` (fine deck at code 0 at every corner) and the ``make trim-im2`` record of 16 seeded samples at their best codes.
+   * - 13
+     - The trim acts 17° away from the natural IM2 on the first circuit, which caps its improvement near 10 dB.
+     - high
+     - Not fixed. With eight instances the quad's residual lies on the -26°/154° line and the trim on the 20°/200° line, 46° apart, so the trim cancels only the in-line part. The improvement aim is listed in ``signoff/pending`` with its attempts.
+     - The phases of the trim vector and of every sample in the ``make trim-im2`` record.
+   * - 14
+     - The mismatch budget missed the quad's own mechanism, and a 1.7 mV VBE shift gave five times the duty-cycle term.
+     - high
+     - Budget by device parameter from one-device shifts on the fine deck (IS, RE, junction capacitances, thermal and base resistance, and the whole area draw), recorded with the run that made it.
+     - The differential IM2 records. The model's terms are not built yet.
+   * - 15
+     - The twotone deck's differential floor is about 10 µV at the default tolerances, above the trim's whole effect. At reltol 1e-6 it falls to 0.81 µV and stays at 0.80 µV at 1e-7, so it is not numerical: an odd-order product (4 × 870 − 873 − 3 × 868 MHz) lands exactly at 3 MHz.
+     - high
+     - The fine deck runs the RF drive upright and inverted at reltol 1e-6 and takes the mean phasor, which keeps the even orders and cancels the odd ones. The floor at tt fell to 0.01 µV.
+     - The floor at code 32 at every corner in the ``make trim-im2`` record, and the tests of the tone script (even and odd parts, a drive that is not inverted).
+   * - 16
+     - The noise deck held the quad bases with ideal controlled sources between the LO buffer and the core.
+     - low
+     - The deck instantiates the whole mixer and holds each state through the LO pins, from the end of a transient. ngspice's VBIC model hands the conductances of its last time step to the small-signal analysis, so the point is taken 2 ns after the LO step.
+     - The noise deck at every corner (stretch row).
+   * - 17
+     - The two quad mechanisms that cancel at tt with eight instances do not cancel at fast_hot. One device at +5% area gave 0.29 µV at -162° there against 0.21 µV at -26° at tt. For a sample dominated by that device, a code chosen at tt and held at fast_hot leaves 0.45 µV against 0.29 µV untrimmed, 3.7 dB worse.
+     - high
+     - None in this circuit. The differential IIP2 at these levels stays more than 25 dB above +55 dBm with the code held. The model must carry both mechanisms with their corner dependence.
+     - Not covered yet: the model bench is not built, and one-device shifts at the corners are not a make target.
+   * - 18
+     - The first CI guard on seeded samples (natural IM2 at code 32 at most 0.5 µV) did not involve the trim, and its limit had no tie to the specification, so it could fail a working trim and pass a broken one.
+     - medium
+     - The guard was dropped before it landed. The trim's effect on seeded samples is recorded by ``make trim-im2``.
+     - The ``make trim-im2`` record. A planted fault that turns the trim's phase is not written yet.
+   * - 19
+     - Each fine run is two transients in series, 18 to 23 minutes under load, and five such runs would push CI past 20 minutes on 8 cores.
+     - medium
+     - CI keeps only ``trim_reach``, three fine runs.
+     - CI prints every bench's CPU time and the wall time of the whole run.

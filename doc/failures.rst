@@ -35,9 +35,26 @@ The first idle deck used ``meas`` on ``v(IFP, IFN)``, which ngspice's measure do
 Noise figure over the stretch row
 ---------------------------------
 
-The .noise estimate of the double-sideband noise figure is 16.3 dB at tt and 17.5 dB at fast_hot, against the 12 dB stretch row. At tt with the quad held, the 125 Ω degeneration resistor and the two tail sinks give two thirds of the output noise. Each tail sits on its own source node, with the degeneration resistor between them, so its noise current reaches the output differentially. The 50 Ω on-chip termination alone costs 3 dB. No fix is made yet. A lower-noise tail would need more headroom than the 0.33 V that the sink has at tt.
+The .noise estimate of the double-sideband noise figure is 16.35 dB at tt and 17.55 dB at fast_hot, against the 12 dB stretch row, with the quad held through the LO pins. At tt the 125 Ω degeneration resistor gives 38% of the output noise, the two tail sinks 29% and M1 and M2 20%. Each tail sits on its own source node, with the degeneration resistor between them, so its noise current reaches the output differentially. The 50 Ω on-chip termination alone costs 3 dB. No fix is made yet. A lower-noise tail would need more headroom than the 0.33 V that the sink has at tt.
 
 Trim deck loaded its own copy of the core
 -----------------------------------------
 
 The first trim deck included cells/mixer_core.spice itself, on top of the netlist that signoff supplies. Two definitions of one subcircuit then reach ngspice, and once the core is extracted the deck's copy could stand in for the extracted netlist. The deck now uses only the netlist that signoff supplies.
+
+Trim could not reach the natural IM2
+------------------------------------
+
+On the first circuit (four instances per quad device), 16 seeded samples at tt read a differential IM2 of 0.5 to 16.5 µV at code 32 (differential IIP2 +57 to +88 dBm, median +66 dBm), while the trim's half span was 1.1 to 1.2 µV, 17° off the natural IM2. Projecting each sample on the trim line improved the median by 1.8 dB. These runs used the fine tolerances with the upright drive only, less the symmetric circuit's reading, and they were made before the inverted-drive mean existed.
+
+The cause lies inside the quad. A 5% area shift of one device moved the IM2 by 4.0 µV, from two mechanisms of opposite sign: the VBE and RE offset together with the emitter node's capacitance, and the BE capacitance mismatch on the LO drive. Neither acts through the common-mode IM2 that a load trim acts on. Each quad device is now eight instances, which brings the same shift to 0.21 µV and the per-device sigma to 3.5%. The budget and the variants tried are in the differential IM2 records.
+
+Odd-order product read as differential IM2
+------------------------------------------
+
+The fine two-tone deck read 0.81 µV at 3 MHz on the symmetric circuit at reltol 1e-6 and 0.80 µV at reltol 1e-7, where symmetry allows no even-order IM2. The reading was converged, and a run with the RF drive inverted gave the opposite phasor. It is an odd-order product that lands at 3 MHz with this tone plan (4 × 870 − 873 − 3 × 868 MHz). The fine deck now runs the drive upright and inverted and takes the mean, which left 0.01 µV.
+
+Fine deck lost its tolerances after reset
+-----------------------------------------
+
+The first fine deck set reltol 1e-6 in its control section, then ran the inverted drive after ``alterparam`` and ``reset``. Six seeded samples read odd parts of 2.4 to 15 µV, where the symmetric circuit has about 1 µV. ngspice's ``reset`` restores the netlist's options, so the inverted run had gone back to the reltol of 1e-4 that the header sets. The decks now set their tolerances again after every reset.

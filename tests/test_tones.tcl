@@ -129,6 +129,96 @@ set path [write_case twotone_im2 [dict create \
 set figures [tones::twotone [tones::read_table $path]]
 check twotone_im2_iip2 $figures iip2_se_dbm 40.0 0.05
 
+# Two tones with a differential IM2 phasor and a common-mode IM2 on top
+proc im2_case {name differential degrees common} {
+    global tone w1 w2 i1 i2 m2
+    set a [expr {$tone * pow(10, 10 / 20.0)}]
+    set half [expr {0.5 * $differential}]
+    set radians [expr {$degrees * acos(-1) / 180.0}]
+    return [write_case $name [dict create \
+        rfd "$tone*cos($w1)+$tone*cos($w2)" \
+        ifp "0.5*$a*cos($i1)+0.5*$a*cos($i2)+$half*cos($m2+$radians)+$common*cos($m2-0.5)+0.8" \
+        ifn "-0.5*$a*cos($i1)-0.5*$a*cos($i2)-$half*cos($m2+$radians)+$common*cos($m2-0.5)+0.8"]]
+}
+set level [expr {20.0 * log10($tone * pow(10, 10 / 20.0))}]
+
+puts "twotone: differential IM2 of 20 uV at +35 degrees under 100 uV common mode"
+set figures [tones::twotone [tones::read_table [im2_case im2_plus 20e-6 35 100e-6]]]
+check im2_plus_magnitude $figures im2_diff_uv 20.0 0.01
+check im2_plus_phase $figures im2_diff_deg 35.0 0.05
+check im2_plus_real $figures im2_diff_re_uv [expr {20.0 * cos(35 * acos(-1) / 180)}] 0.01
+check im2_plus_imaginary $figures im2_diff_im_uv [expr {20.0 * sin(35 * acos(-1) / 180)}] 0.01
+check im2_plus_iip2 $figures iip2_diff_dbm [expr {-20.0 + $level - 20.0 * log10(20e-6)}] 0.01
+
+puts "twotone: the same IM2 with the sign reversed, 5 uV"
+set figures [tones::twotone [tones::read_table [im2_case im2_minus -5e-6 35 100e-6]]]
+check im2_minus_magnitude $figures im2_diff_uv 5.0 0.01
+check im2_minus_phase $figures im2_diff_deg -145.0 0.1
+check im2_minus_real $figures im2_diff_re_uv [expr {-5.0 * cos(35 * acos(-1) / 180)}] 0.01
+check im2_minus_iip2 $figures iip2_diff_dbm [expr {-20.0 + $level - 20.0 * log10(5e-6)}] 0.01
+
+puts "twotone: common-mode IM2 alone reads zero differentially"
+set figures [tones::twotone [tones::read_table [im2_case im2_common 0 0 300e-6]]]
+check im2_common_magnitude $figures im2_diff_uv 0.0 0.001
+
+puts "twotone: the phase is referred to t = 0, whatever the window start"
+set figures [tones::twotone [tones::read_table [write_case im2_late [dict create \
+    rfd "$tone*cos($w1)+$tone*cos($w2)" \
+    ifp "0.05*cos($i1)+0.05*cos($i2)+4e-6*cos($m2-1.2)" \
+    ifn "-0.05*cos($i1)-0.05*cos($i2)-4e-6*cos($m2-1.2)"] 20001 5e-11 4.5e-7]]]
+check im2_late_phase $figures im2_diff_deg [expr {-1.2 * 180 / acos(-1)}] 0.05
+check im2_late_magnitude $figures im2_diff_uv 8.0 0.01
+
+# Two tones with even and odd parts at 3 MHz, the drive sign given
+proc polarity_case {name sign even even_degrees odd odd_degrees {count 20001}} {
+    global tone w1 w2 i1 i2 m2
+    set drive [expr {$sign * $tone}]
+    set e [expr {0.5 * $even}]
+    set o [expr {0.5 * $sign * $odd}]
+    set ea [expr {$even_degrees * acos(-1) / 180.0}]
+    set oa [expr {$odd_degrees * acos(-1) / 180.0}]
+    return [write_case $name [dict create \
+        rfd "$drive*cos($w1)+$drive*cos($w2)" \
+        ifp "$sign*0.05*cos($i1)+$sign*0.05*cos($i2)+$e*cos($m2+$ea)+$o*cos($m2+$oa)+0.8" \
+        ifn "-$sign*0.05*cos($i1)-$sign*0.05*cos($i2)-$e*cos($m2+$ea)-$o*cos($m2+$oa)+0.8"] $count]
+}
+
+puts "twotone: the inverted drive keeps the even part and cancels the odd part"
+set upright [tones::read_table [polarity_case even_odd_up 1 6e-6 20 2e-6 100]]
+set inverted [tones::read_table [polarity_case even_odd_down -1 6e-6 20 2e-6 100]]
+set figures [tones::twotone $upright $inverted]
+check even_magnitude $figures im2_diff_uv 6.0 0.01
+check even_phase $figures im2_diff_deg 20.0 0.1
+check odd_magnitude $figures im2_odd_uv 2.0 0.01
+set figures [tones::twotone $inverted $upright]
+check even_magnitude_swapped $figures im2_diff_uv 6.0 0.01
+check odd_magnitude_swapped $figures im2_odd_uv 2.0 0.01
+set figures [tones::twotone $upright]
+check one_run_sum $figures im2_diff_uv [expr {hypot(6 * cos(0.349066) + 2 * cos(1.745329), 6 * sin(0.349066) + 2 * sin(1.745329))}] 0.01
+
+puts "twotone: a second run that is not inverted, or on another window, is refused"
+must_fail not_inverted {tones::twotone $upright $upright} "*not carry the inverted RF drive*"
+set longer [tones::read_table [polarity_case even_odd_long -1 6e-6 20 2e-6 100 40001]]
+must_fail other_window {tones::twotone $upright $longer} "*another time window"
+set path [write_case inverted_no_ifn [dict create rfd "-$tone*cos($w1)-$tone*cos($w2)" ifp "0.01*cos($i1)"]]
+must_fail inverted_missing_vector {tones::twotone $upright [tones::read_table $path]} "vector 'ifn' is missing"
+
+puts "trim: 6 uV before, 0.6 uV after, the odd part of the upright run taken off"
+set trimmed [tones::read_table [polarity_case trimmed_up 1 0.6e-6 -70 2e-6 100]]
+set figures [tones::trim $upright $inverted $trimmed]
+check trim_before $figures im2_untrimmed_uv 6.0 0.01
+check trim_after $figures im2_trimmed_uv 0.6 0.005
+check trim_after_real $figures im2_trimmed_re_uv [expr {0.6 * cos(-70 * acos(-1) / 180)}] 0.005
+check trim_gain $figures trim_gain_db 20.0 0.1
+
+puts "trim: a trim that makes the IM2 worse reads a negative gain"
+set worse [tones::read_table [polarity_case trimmed_worse 1 12e-6 20 2e-6 100]]
+set figures [tones::trim $upright $inverted $worse]
+check trim_loss $figures trim_gain_db [expr {-20.0 * log10(2.0)}] 0.05
+
+puts "trim: a trimmed run on another window is refused"
+must_fail trim_other_window {tones::trim $upright $inverted $longer} "*another time window"
+
 puts "bad inputs"
 must_fail missing_file {tones::read_table [file join $scratch absent.dat]} "cannot read*"
 must_fail garbled {tones::read_table [file join $here cases garbled.dat]} "*is not a number"

@@ -1,0 +1,117 @@
+Differential IM2 records
+========================
+
+The trim can only cancel what it reaches, so the differential IM2 at 3 MHz is measured with the fine two-tone deck (``benches/twotone_fine.sp``) and recorded here. Every figure on this page comes from the schematic (transistors with the kit's estimated wire loads) at tt (27 °C, 2.5 V) unless a corner is named. Tones are -20 dBm each at 870 and 873 MHz, the LO is 0 dBm at 868 MHz, and the IF loads are 1 pF. Phases are those of the 3 MHz cosine referred to t = 0, with both RF tones and the LO starting as sines at t = 0, so records of one deck can be compared by phase.
+
+At these levels a differential IIP2 of +55 dBm is a differential IM2 of about 21 µV, and +75 dBm is about 2 µV.
+
+Measurement
+-----------
+
+The fine deck runs at reltol 1e-6, abstol 1e-14 and vntol 1e-9 with 25 ps steps, settles for 0.5 µs and evaluates a 1 µs window at the exact bins. It runs twice, with the RF drive upright and inverted, and the differential IM2 is the mean of both phasors. The mean keeps the products of even RF order and cancels those of odd order, which also land at 3 MHz with this tone plan (4 × 870 − 873 − 3 × 868 MHz, for one). The half difference is printed as ``im2_odd_uv``.
+
+The table shows why the inverted run is needed. Each line is one scratch run of the first circuit (four quad instances), no mismatch, code 32, where the differential IM2 is zero by symmetry.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - Differential IM2 at 3 MHz
+   * - reltol 1e-4 (the default deck)
+     - about 10 µV
+   * - reltol 1e-6, gear, 25 ps
+     - 0.81 µV at 166°
+   * - reltol 1e-7
+     - 0.80 µV at 169°
+   * - reltol 1e-6, trapezoidal
+     - 0.89 µV at 134°
+   * - reltol 1e-6, 10 ps steps
+     - 0.61 µV at 149°
+   * - reltol 1e-6, window from 1.5 to 2.5 µs
+     - 0.85 µV at 155°
+   * - reltol 1e-6, RF drive inverted
+     - 0.79 µV at -13°
+   * - Mean of upright and inverted, reltol 1e-6
+     - 0.01 µV
+   * - Mean of upright and inverted, reltol 1e-5
+     - 0.62 µV
+
+Note that ngspice's ``reset`` restores the netlist's options, so the deck sets its tolerances again after each reset.
+
+Budget of the natural IM2
+-------------------------
+
+Each line shifts one parameter of one quad device (Q1, every instance of it) and gives the change of the differential IM2 against the same circuit unshifted, both at code 32 with the upright drive only. The odd-order part is common to both runs and drops out of the difference. These were scratch runs of the fine deck's settings on the netlist that signoff writes, with ``alter`` and ``altermod`` lines added before the run. They are not a make target.
+
+The kit draws the area of every npn13G2 instance with a 10% sigma, and the area scales IS, the currents, the capacitances and the thermal capacitance up and the resistances down together. A 5% shift of a whole device is one device sigma with four instances.
+
+.. list-table:: First circuit, four instances per quad device
+   :header-rows: 1
+
+   * - Shift of Q1
+     - Change of the differential IM2
+   * - Area +5% (the kit's draw)
+     - 4.02 µV at 180°
+   * - IS +5%
+     - 2.70 µV at 181°
+   * - RE -4.8%
+     - 2.55 µV at 177°
+   * - BE junction capacitance (CJE, CBEO) +5%
+     - 2.35 µV at -2°
+   * - BC capacitances (CJC, CBCO, CJEP) +5%
+     - 0.16 µV at -14°
+   * - Thermal resistance -4.8%, thermal capacitance +5%
+     - 0.17 µV at 140°
+   * - Base resistances -4.8%
+     - 0.11 µV at -51°
+   * - Trim, code 63 against code 32
+     - 1.09 µV at -164°
+   * - Trim, code 0 against code 32
+     - 1.21 µV at 18°
+
+The quad's own response is the difference of two mechanisms of opposite sign. The VBE and RE offset acts together with the capacitance of the emitter node, where the drains of M1 and M2 sit, and the BE capacitance mismatch acts on the LO drive. Neither passes through the common-mode IM2 that the load trim acts on, so the trim reaches them only by their projection on its own line.
+
+The same area shift was applied to circuit variants to find what moves the balance. The trim line was measured on each variant as code 63 against code 32.
+
+.. list-table:: Variants, Q1 area +5%
+   :header-rows: 1
+
+   * - Variant
+     - Area shift
+     - Trim, code 63
+     - Gain, IIP3, single-ended IIP2
+   * - First circuit
+     - 4.02 µV at 180°
+     - 1.09 µV at -164°
+     - 11.5 dB, 6.6 dBm, 35.0 dBm
+   * - LO load 195 to 250 Ω (A_LO +28%)
+     - 3.55 µV at 179°
+     - 1.25 µV at -161°
+     - 11.6 dB, 6.0 dBm, 34.9 dBm
+   * - M1 and M2 400/0.13 µm
+     - 1.45 µV at -173°
+     - 1.33 µV at -167°
+     - 11.1 dB, 7.4 dBm, 33.9 dBm
+   * - Eight instances per quad device
+     - 0.21 µV at -26°
+     - 1.20 µV at -160°
+     - 11.6 dB, 6.4 dBm, 34.9 dBm
+   * - Eight instances, M1 and M2 400/0.13 µm, Rdeg 100 Ω
+     - 2.96 µV at -1°
+     - 1.65 µV at -165°
+     - 12.0 dB, 6.1 dBm, 32.5 dBm
+   * - Eight instances, M1 and M2 300/0.13 µm, Rdeg 80 Ω
+     - 3.83 µV at 1°
+     - 2.06 µV at -170°
+     - 12.4 dB, 6.2 dBm, 31.5 dBm
+   * - Tail sinks 240/0.5 µm
+     - not run
+     - 2.08 µV at -174°
+     - 9.8 dB, 3.0 dBm, 29.2 dBm
+
+With eight instances the two mechanisms nearly cancel at tt, and the per-device sigma falls from 5% to 3.5%, so the quad's share of the natural IM2 falls by a factor of about 27. The mixer now uses eight instances per quad device and keeps the first transconductor. Shorter tail sinks would double the trim's reach and turn it 10° toward the natural IM2, but they cost 1.7 dB of gain and 3.5 dB of IIP3. At fast_hot, one device at +5% area gave 0.29 µV at -162° against a floor of 0.07 µV, so the cancellation does not hold over the corners (design review, finding 17).
+
+Trim vector and seeded samples
+------------------------------
+
+``make trim-im2`` runs the fine deck at codes 0, 32 and 63 at every corner without mismatch, then 16 seeded mismatch samples at tt (seeds 1 to 16, the kit's mismatch sections). Each sample runs ``benches/twotone_trim.sp``: code 32 upright and inverted, the nearest code by projecting the even IM2 on the step per code measured at tt, and one upright run at that code, from which the odd part of code 32 is taken off. The target writes its tables to ``build/trim_im2/report.md``.
