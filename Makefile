@@ -33,7 +33,7 @@ crossings:
 # Trim vector and seeded trim search at transistor level, outside CI
 .PHONY: trim-im2
 trim-im2:
-	tclsh sweeps/trim_im2.tcl $(SAMPLES)
+	tclsh sweeps/trim_im2.tcl $(SAMPLES) $(REUSE)
 
 # Two tones at the typical corner
 twotone:

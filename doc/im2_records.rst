@@ -115,3 +115,39 @@ Trim vector and seeded samples
 ------------------------------
 
 ``make trim-im2`` runs the fine deck at codes 0, 32 and 63 at every corner without mismatch, then 16 seeded mismatch samples at tt (seeds 1 to 16, the kit's mismatch sections). Each sample runs ``benches/twotone_trim.sp``: code 32 upright and inverted, the nearest code by projecting the even IM2 on the step per code measured at tt, and one upright run at that code, from which the odd part of code 32 is taken off. The target writes its tables to ``build/trim_im2/report.md``.
+
+The table below is from ``make trim-im2`` on 2026-12-24, with eight instances per quad device and no mismatch. The floor is the reading at code 32, where symmetry allows no even-order IM2.
+
+.. list-table:: Trim vector and floor
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - Code 63
+     - Step per code
+     - Half span
+     - Floor at code 32
+     - Floor under the half span
+   * - tt
+     - 1.034 µV at 20.0°
+     - 1.187 µV at -165.0°
+     - 0.0352 µV at -162.7°
+     - 1.11 µV
+     - 0.030 µV
+     - 31.4 dB
+   * - slow_cold
+     - 1.050 µV at 16.0°
+     - 1.258 µV at -158.3°
+     - 0.0366 µV at -160.9°
+     - 1.15 µV
+     - 0.037 µV
+     - 29.9 dB
+   * - fast_hot
+     - 0.955 µV at 19.8°
+     - 1.139 µV at -161.9°
+     - 0.0332 µV at -161.1°
+     - 1.05 µV
+     - 0.073 µV
+     - 23.2 dB
+
+The odd part that the inverted run cancels is 1.0 to 1.1 µV at tt, 1.9 to 2.0 µV at slow_cold and 0.36 to 0.46 µV at fast_hot, and it moves by up to 0.1 µV between codes 0 and 63. The trimmed run of the search takes off the odd part measured at code 32, so its reading carries an error of that order.

@@ -8,8 +8,9 @@ proc simulate {arguments} {
     while {[gets $pipe line] >= 0} {
         puts $line
     }
+    # A missed row also ends signoff sim with an error, so each run's figures are checked instead
     if {[catch {close $pipe} message]} {
-        error "signoff sim failed: $message"
+        puts "signoff sim ended with an error ($message), so every run folder is read and checked"
     }
 }
 
@@ -60,19 +61,30 @@ proc median {values} {
 proc main {arguments} {
     set out build/trim_im2
     set samples 16
+    set reuse 0
     if {[llength $arguments] > 0} {
         set samples [lindex $arguments 0]
+    }
+    if {[llength $arguments] > 1} {
+        if {[lindex $arguments 1] ne "reuse"} {
+            error "usage: trim_im2.tcl ?SAMPLES? ?reuse?"
+        }
+        set reuse 1
     }
 
     # Take one job more than the cores, so that on 8 cores the nine runs of the first step start together
     set jobs [expr {[exec nproc] + 1}]
     set report {}
 
-    file delete -force $out
-    file mkdir $out
-
-    # Measure codes 0, 32 and 63 at every corner
-    simulate [list signoff/mixer.toml twotone_fine --corner tt,slow_cold,fast_hot --at code=0,32,63 --samples 0 -j $jobs --out $out/vector]
+    # Measure codes 0, 32 and 63 at every corner, unless the runs are to be reused
+    if {$reuse} {
+        puts "reusing the runs in $out/vector"
+        file delete -force $out/samples
+    } else {
+        file delete -force $out
+        file mkdir $out
+        simulate [list signoff/mixer.toml twotone_fine --corner tt,slow_cold,fast_hot --at code=0,32,63 --samples 0 -j $jobs --out $out/vector]
+    }
 
     # Tabulate the trim vector and the floor at each corner
     lappend report "## Trim vector and floor, no mismatch" "" \
@@ -110,7 +122,7 @@ proc main {arguments} {
     lappend report ""
 
     # Search each sample's code at tt
-    simulate [list sweeps/trim_im2.toml twotone_trim --corner tt --samples $samples -j $jobs --out $out/samples \
+    simulate [list sweeps/trim_im2.toml twotone_trim --corner tt --samples $samples -j [expr {max($jobs, $samples)}] --out $out/samples \
         --at step_re_uv=$step_re --at step_im_uv=$step_im]
     lappend report "## Seeded samples at tt" "" \
         "| Seed | IM2 at code 32 (uV) | Phase (deg) | IIP2 at code 32 (dBm) | Best code | IM2 at best code (uV) | IIP2 at best code (dBm) | Improvement (dB) |" \

@@ -4,8 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. .ci bench_times.tcl]
 
-set passed 0
-set failed 0
+source [file join $here checks.tcl]
 set scratch [file join [pwd] build tests bench_times]
 file delete -force $scratch
 
@@ -21,28 +20,6 @@ proc make_run {root bench run seconds} {
     file mtime [file join $folder run.log] [expr {$start + $seconds}]
 }
 
-proc expect {name actual expected} {
-    global passed failed
-    if {$actual == $expected} {
-        incr passed
-        puts "pass $name: $actual"
-    } else {
-        incr failed
-        puts "FAIL $name: $actual, expected $expected"
-    }
-}
-
-proc expect_error {name script pattern} {
-    global passed failed
-    if {[catch {uplevel #0 $script} message] && [string match $pattern $message]} {
-        incr passed
-        puts "pass $name: refused ($message)"
-    } else {
-        incr failed
-        puts "FAIL $name: not refused as '$pattern'"
-    }
-}
-
 puts "sums per bench, in both orders of size"
 set root [file join $scratch good]
 make_run $root gain tt 40
@@ -50,19 +27,18 @@ make_run $root gain slow_cold 20
 make_run $root idle tt 65
 make_run $root idle fast_hot 130
 lassign [bench_times $root] seconds runs
-expect gain_seconds [dict get $seconds gain] 60
-expect idle_seconds [dict get $seconds idle] 195
-expect gain_runs [dict get $runs gain] 2
+check gain_seconds [dict get $seconds gain] 60
+check idle_seconds [dict get $seconds idle] 195
+check gain_runs [dict get $runs gain] 2
 
 puts "bad folders"
-expect_error empty_folder {file mkdir [file join $scratch empty]; bench_times [file join $scratch empty]} "no run.sp*"
+must_fail empty_folder {file mkdir [file join $scratch empty]; bench_times [file join $scratch empty]} "no run.sp*"
 set root [file join $scratch nolog]
 make_run $root trim tt 3
 file delete [file join $root spec trim tt run.log]
-expect_error missing_log [list bench_times $root] "run without a log*"
+must_fail missing_log [list bench_times $root] "run without a log*"
 set root [file join $scratch reversed]
 make_run $root trim tt -5
-expect_error log_before_deck [list bench_times $root] "log older than its deck*"
+must_fail log_before_deck [list bench_times $root] "log older than its deck*"
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -4,33 +4,10 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. sweeps trim_im2.tcl]
 
-set passed 0
-set failed 0
+source [file join $here checks.tcl]
 set scratch [file join [pwd] build tests trim_im2]
 file delete -force $scratch
 file mkdir $scratch
-
-proc check {name value expected tolerance} {
-    global passed failed
-    if {abs($value - $expected) <= $tolerance} {
-        incr passed
-        puts "pass $name: $value"
-    } else {
-        incr failed
-        puts "FAIL $name: $value, expected $expected"
-    }
-}
-
-proc must_fail {name script pattern} {
-    global passed failed
-    if {[catch {uplevel #0 $script} message] && [string match $pattern $message]} {
-        incr passed
-        puts "pass $name: refused ($message)"
-    } else {
-        incr failed
-        puts "FAIL $name: [expr {[info exists message] ? $message : {accepted a bad input}}]"
-    }
-}
 
 # Write a run folder with its two logs
 proc run_folder {name run post} {
@@ -72,5 +49,4 @@ check degrees_second [degrees -1 1] 135 1e-9
 check degrees_third [degrees -1 -1] -135 1e-9
 check degrees_fourth [degrees 1 -1] -45 1e-9
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

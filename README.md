@@ -1,6 +1,6 @@
 # Trimmable 868 MHz downconversion mixer
 
-This IP is a double-balanced downconversion mixer for the direct-conversion 868 MHz receiver of an automotive keyless-entry chip, on IHP SG13G2 at 2.5 V. An sg13_lv transconductor with resistive degeneration drives an npn13G2 switching quad with rppd loads, and a limiting sg13_hv buffer drives the quad from the LO. A 6-bit binary rppd trim array on one load adds a controllable mismatch that cancels the mixer's own imbalance, which is what sets the second-order intercept after trim. The method follows the balancing-factor analysis of "Characterization of IIP2 and DC-Offsets in Transconductance Mixers" (Kivekäs, Pärssinen, Halonen), Sections II and IV.
+This IP is a double-balanced downconversion mixer for the direct-conversion 868 MHz receiver of an automotive keyless-entry chip, on IHP SG13G2 at 2.5 V. An sg13_lv transconductor with resistive degeneration drives an npn13G2 switching quad with rppd loads, and a limiting sg13_hv buffer drives the quad from the LO. A 6-bit binary rppd trim array on one load adds a controllable mismatch that cancels the part of the mixer's own imbalance that lies on its line. Each quad device is eight repeated npn13G2 instances, which keeps the quad's own contribution to the differential IM2 small. The method follows the balancing-factor analysis of "Characterization of IIP2 and DC-Offsets in Transconductance Mixers" (Kivekäs, Pärssinen, Halonen), Sections II and IV.
 
 ```
   RFP, RFN ──► mixer_gm ──── EP, EN ────► mixer_core ──── IFP, IFN ──► 1 pF each
@@ -68,6 +68,8 @@ Run the tests of the measurement scripts and then `signoff run` on every configu
 
     make test
 
+Two longer sweeps run outside CI and write their tables under `build/`. `make trim-im2` records the trim vector at every corner and searches the best code of seeded mismatch samples at tt on the fine deck (`SAMPLES=N` sets their number, about an hour for 12 on 8 cores). `make crossings` runs the trim, gain and idle benches at the crossings of the supply, temperature and process ranges.
+
 `.ci/run` installs the packages it needs, runs `make test`, and prints the time of each bench and of the whole run.
 
 ## Files
@@ -76,6 +78,7 @@ Run the tests of the measurement scripts and then `signoff run` on every configu
 |---|---|
 | cells/ | one subcircuit a block, and mixer.spice, the top level that wires them |
 | benches/ | the ngspice decks and tones.tcl, the tone measurement |
-| signoff/ | mixer.limits.toml (the locked copy), mixer.toml, pending |
-| tests/ | tests of the measurement scripts, and their cases |
-| doc/ | design_review.rst and failures.rst |
+| signoff/ | mixer.limits.toml and mixer_core.limits.toml (the locked copies), mixer.toml, pending |
+| sweeps/ | the configurations and scripts of the sweeps outside CI |
+| tests/ | tests of the measurement and sweep scripts |
+| doc/ | design_review.rst, failures.rst, im2_records.rst (the differential IM2 records) and crossings.rst |
