@@ -37,8 +37,10 @@ Cifn IFN 0 1p
 * The DC iterations are skipped, because they would settle the balanced state.
 * The point lies 2 ns after the step, because ngspice's VBIC model passes the
 * conductances of its last time step to the small-signal analysis, and these
-* carry the companion of its charges until the step has grown back to 1 ns.
-optran 0 0 0 1n 1.002u 0
+* carry the companion of its charges until the step has grown back to its
+* limit. The limit is 0.5 ns, because at fast_hot the transient failed with
+* 1 ns steps (timestep too small), and 0.5 ns moves the figure by 0.01 dB.
+optran 0 0 0 0.5n 1.002u 0
 
 * Hold one state, then the other, at the 5 MHz IF
 op

@@ -105,5 +105,5 @@ The plan was reviewed against the specification before any circuit was drawn. Ea
    * - 19
      - Each fine run is two transients in series, 18 to 23 minutes under load, and five such runs would push CI past 20 minutes on 8 cores.
      - medium
-     - CI keeps only ``trim_reach``, three fine runs.
-     - CI prints every bench's CPU time and the wall time of the whole run.
+     - Partly fixed. CI keeps only ``trim_reach``, three fine runs. Each is still two transients of about 11 minutes on an idle core with eight quad instances, so a fine run that starts late sets CI's length near or above 20 minutes. The one clean-clone run so far shared the machine with the trim search and took 80 minutes, so it does not show the idle figure.
+     - CI prints every bench's run time and the wall time of the whole run.

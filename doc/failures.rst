@@ -35,7 +35,7 @@ The first idle deck used ``meas`` on ``v(IFP, IFN)``, which ngspice's measure do
 Noise figure over the stretch row
 ---------------------------------
 
-The .noise estimate of the double-sideband noise figure is 16.35 dB at tt and 17.55 dB at fast_hot, against the 12 dB stretch row, with the quad held through the LO pins. At tt the 125 Ω degeneration resistor gives 38% of the output noise, the two tail sinks 29% and M1 and M2 20%. Each tail sits on its own source node, with the degeneration resistor between them, so its noise current reaches the output differentially. The 50 Ω on-chip termination alone costs 3 dB. No fix is made yet. A lower-noise tail would need more headroom than the 0.33 V that the sink has at tt.
+The .noise estimate of the double-sideband noise figure is 16.34 dB at tt and 17.52 dB at fast_hot, against the 12 dB stretch row, with the quad held through the LO pins. At tt the 125 Ω degeneration resistor gives 38% of the output noise, the two tail sinks 29% and M1 and M2 20%. Each tail sits on its own source node, with the degeneration resistor between them, so its noise current reaches the output differentially. The 50 Ω on-chip termination alone costs 3 dB. No fix is made yet. A lower-noise tail would need more headroom than the 0.33 V that the sink has at tt.
 
 Trim deck loaded its own copy of the core
 -----------------------------------------
@@ -58,3 +58,8 @@ Fine deck lost its tolerances after reset
 -----------------------------------------
 
 The first fine deck set reltol 1e-6 in its control section, then ran the inverted drive after ``alterparam`` and ``reset``. Six seeded samples read odd parts of 2.4 to 15 µV, where the symmetric circuit has about 1 µV. ngspice's ``reset`` restores the netlist's options, so the inverted run had gone back to the reltol of 1e-4 that the header sets. The decks now set their tolerances again after every reset.
+
+Noise deck failed at fast_hot with eight quad instances
+-------------------------------------------------------
+
+With eight instances per quad device, the noise deck's transient operating point stopped at fast_hot with "timestep too small", so the noise figure there had no value. The deck limited the transient's step to 1 ns. At 0.5 ns it runs at every corner, and the figure at tt and slow_cold moves by 0.01 dB.
