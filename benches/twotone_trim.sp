@@ -24,9 +24,13 @@ let rfd = v(RFP) - v(RFN)
 let ifp = v(IFP)
 let ifn = v(IFN)
 wrdata untrimmed.dat rfd ifp ifn
-let ifd = ifp - ifn
-let upright_re = 2e6*mean(ifd*cos(2*pi*3e6*time))
-let upright_im = -2e6*mean(ifd*sin(2*pi*3e6*time))
+* Leave out the closing sample, which repeats the phase of the first and would
+* let the IF offset and tones leak about 1 uV into the bin
+let last = length(ifp) - 2
+let ifd = ifp[0,$&last] - ifn[0,$&last]
+let window = time[0,$&last]
+let upright_re = 2e6*mean(ifd*cos(2*pi*3e6*window))
+let upright_im = -2e6*mean(ifd*sin(2*pi*3e6*window))
 let step_re = v(STEPRE)[0]
 let step_im = v(STEPIM)[0]
 set upright_re = "$&upright_re"
@@ -43,9 +47,11 @@ let rfd = v(RFP) - v(RFN)
 let ifp = v(IFP)
 let ifn = v(IFN)
 wrdata untrimmed_inverted.dat rfd ifp ifn
-let ifd = ifp - ifn
-let even_re = ($upright_re + 2e6*mean(ifd*cos(2*pi*3e6*time)))/2
-let even_im = ($upright_im - 2e6*mean(ifd*sin(2*pi*3e6*time)))/2
+let last = length(ifp) - 2
+let ifd = ifp[0,$&last] - ifn[0,$&last]
+let window = time[0,$&last]
+let even_re = ($upright_re + 2e6*mean(ifd*cos(2*pi*3e6*window)))/2
+let even_im = ($upright_im - 2e6*mean(ifd*sin(2*pi*3e6*window)))/2
 
 * Project the even IM2 on the step and take the nearest code
 let steps = (even_re*($step_re) + even_im*($step_im))/(($step_re)*($step_re) + ($step_im)*($step_im))

@@ -63,3 +63,8 @@ Noise deck failed at fast_hot with eight quad instances
 -------------------------------------------------------
 
 With eight instances per quad device, the noise deck's transient operating point stopped at fast_hot with "timestep too small", so the noise figure there had no value. The deck limited the transient's step to 1 ns. At 0.5 ns it runs at every corner, and the figure at tt and slow_cold moves by 0.01 dB.
+
+Trim search chose codes from a leaky bin
+----------------------------------------
+
+The trim search deck chose each sample's code from a phasor that it computed in ngspice over the whole linearized window, closing sample included. That sample repeats the phase of the first, so the IF offset (a few mV) and the IF tones leaked about 0.3 to 1 µV into the 3 MHz bin, as large as the IM2 being trimmed. On a test signal with a 5 mV offset the deck chose code 63 where 51 was right. The first seeded record at tt was therefore simulated at wrong codes. The deck now leaves out the closing sample and chose 51 on the same test signal. The record was not run again with the corrected deck, and ``make trim-im2`` also prints the code projected from the tone script's own phasor.

@@ -121,15 +121,18 @@ proc main {arguments} {
     }
     lappend report ""
 
-    # Search each sample's code at tt
-    simulate [list sweeps/trim_im2.toml twotone_trim --corner tt --samples $samples -j [expr {max($jobs, $samples)}] --out $out/samples \
-        --at step_re_uv=$step_re --at step_im_uv=$step_im]
+    # Search each sample's code at tt, unless finished runs are to be reused
+    if {!$reuse || ![file isdirectory $out/samples]} {
+        simulate [list sweeps/trim_im2.toml twotone_trim --corner tt --samples $samples -j [expr {max($jobs, $samples)}] --out $out/samples \
+            --at step_re_uv=$step_re --at step_im_uv=$step_im]
+    }
     lappend report "## Seeded samples at tt" "" \
-        "| Seed | IM2 at code 32 (uV) | Phase (deg) | IIP2 at code 32 (dBm) | Best code | IM2 at best code (uV) | IIP2 at best code (dBm) | Improvement (dB) |" \
-        "|---|---|---|---|---|---|---|---|"
+        "| Seed | IM2 at code 32 (uV) | Phase (deg) | IIP2 at code 32 (dBm) | Code of the deck | IM2 there (uV) | Linear prediction there (uV) | IIP2 there (dBm) | Improvement (dB) | Projected best code | Projected IM2 (uV) | Projected IIP2 (dBm) |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|"
     set gains {}
     set before {}
     set after {}
+    set projected {}
     for {set seed 1} {$seed <= $samples} {incr seed} {
         set folder [lindex [glob -nocomplain $out/samples/spec/twotone_trim/tt*_sample_$seed] 0]
         if {$folder eq ""} {
@@ -138,18 +141,27 @@ proc main {arguments} {
         set values [figures $folder]
         need $values {best_code im2_untrimmed_uv im2_untrimmed_re_uv im2_untrimmed_im_uv iip2_untrimmed_dbm im2_trimmed_uv iip2_trimmed_dbm trim_gain_db} $folder
         dict with values {
-            lappend report [format "| %d | %.3f | %.1f | %.1f | %d | %.3f | %.1f | %.1f |" $seed $im2_untrimmed_uv \
-                [degrees $im2_untrimmed_re_uv $im2_untrimmed_im_uv] $iip2_untrimmed_dbm [expr {round($best_code)}] \
-                $im2_trimmed_uv $iip2_trimmed_dbm $trim_gain_db]
+            set code [expr {round($best_code)}]
+            set prediction [expr {hypot($im2_untrimmed_re_uv + ($code - 32) * $step_re, $im2_untrimmed_im_uv + ($code - 32) * $step_im)}]
+
+            # Project the even IM2 on the step measured at tt
+            set steps [expr {($im2_untrimmed_re_uv * $step_re + $im2_untrimmed_im_uv * $step_im) / ($step_re * $step_re + $step_im * $step_im)}]
+            set best [expr {max(0, min(63, round(32 - $steps)))}]
+            set residual [expr {hypot($im2_untrimmed_re_uv + ($best - 32) * $step_re, $im2_untrimmed_im_uv + ($best - 32) * $step_im)}]
+            set best_iip2 [expr {$iip2_untrimmed_dbm + 20.0 * log10($im2_untrimmed_uv / $residual)}]
+            lappend report [format "| %d | %.3f | %.1f | %.1f | %d | %.3f | %.3f | %.1f | %.1f | %d | %.3f | %.1f |" $seed $im2_untrimmed_uv \
+                [degrees $im2_untrimmed_re_uv $im2_untrimmed_im_uv] $iip2_untrimmed_dbm $code \
+                $im2_trimmed_uv $prediction $iip2_trimmed_dbm $trim_gain_db $best $residual $best_iip2]
             lappend gains $trim_gain_db
             lappend before $iip2_untrimmed_dbm
             lappend after $iip2_trimmed_dbm
+            lappend projected [expr {$best_iip2 - $iip2_untrimmed_dbm}]
         }
     }
 
     # Summarize the medians
-    lappend report "" [format "Median differential IIP2 %.1f dBm at code 32 and %.1f dBm at the best code, median improvement %.1f dB, lowest improvement %.1f dB." \
-        [median $before] [median $after] [median $gains] [lindex [lsort -real $gains] 0]]
+    lappend report "" [format "Median differential IIP2 %.1f dBm at code 32 and %.1f dBm at the deck's code, median improvement %.1f dB, lowest %.1f dB. Projected at the best code, median improvement %.1f dB, lowest %.1f dB." \
+        [median $before] [median $after] [median $gains] [lindex [lsort -real $gains] 0] [median $projected] [lindex [lsort -real $projected] 0]]
 
     set handle [open $out/report.md w]
     puts $handle [join $report "\n"]
