@@ -75,7 +75,7 @@ The plan was reviewed against the specification before any circuit was drawn. Ea
    * - 13
      - The trim acts 17° away from the natural IM2 on the first circuit, which caps its improvement near 10 dB.
      - high
-     - Not fixed. With eight instances the quad's residual lies on the -26°/154° line and the trim on the 20°/200° line, 46° apart, so the trim cancels only the in-line part. The improvement aim is listed in ``signoff/pending`` with its attempts.
+     - Not fixed. With eight instances one quad device's area shift lies on the -26°/154° line, and 12 seeded samples lie within 21° of 0°/180°, while the trim acts along 20°/200°, so the trim cancels only the in-line part. The improvement aim is listed in ``signoff/pending`` with its attempts.
      - The phases of the trim vector and of every sample in the ``make trim-im2`` record.
    * - 14
      - The mismatch budget missed the quad's own mechanism, and a 1.7 mV VBE shift gave five times the duty-cycle term.

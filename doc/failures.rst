@@ -68,3 +68,13 @@ Trim search chose codes from a leaky bin
 ----------------------------------------
 
 The trim search deck chose each sample's code from a phasor that it computed in ngspice over the whole linearized window, closing sample included. That sample repeats the phase of the first, so the IF offset (a few mV) and the IF tones leaked about 0.3 to 1 µV into the 3 MHz bin, as large as the IM2 being trimmed. On a test signal with a 5 mV offset the deck chose code 63 where 51 was right. The first seeded record at tt was therefore simulated at wrong codes. The deck now leaves out the closing sample and chose 51 on the same test signal. The record was not run again with the corrected deck, and ``make trim-im2`` also prints the code projected from the tone script's own phasor.
+
+Trim improvement short of 15 dB
+-------------------------------
+
+The median improvement of the differential IIP2 by the trim was aimed at 15 dB or more over seeded samples at tt. Two attempts are recorded.
+
+1. First circuit, four instances per quad device: 1.8 dB median, projected on the trim line (see "Trim could not reach the natural IM2").
+2. Eight instances per quad device: 4.2 dB median simulated at the codes the deck chose, and 9.8 dB median (4.4 dB lowest) projected at the best codes, over 12 samples (see the differential IM2 records). Four of the 16 samples were not run, for lack of time.
+
+The natural IM2 with eight instances lies within 21° of the 0°/180° line, and the trim acts along 20°/200°, because the common-mode path that the load trim acts on has a phase lag of its own. The part across the trim line stays after trim. A third attempt, aligning the phase of that path (shorter tail sinks turned it by 10° at a cost of 1.7 dB of gain), or a second trim in quadrature, has not been made.

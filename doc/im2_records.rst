@@ -151,3 +151,128 @@ The table below is from ``make trim-im2`` on 2026-12-24, with eight instances pe
      - 23.2 dB
 
 The odd part that the inverted run cancels is 1.0 to 1.1 µV at tt, 1.9 to 2.0 µV at slow_cold and 0.36 to 0.46 µV at fast_hot, and it moves by up to 0.1 µV between codes 0 and 63. The trimmed run of the search takes off the odd part measured at code 32, so its reading carries an error of that order.
+
+The seeded record below is from ``make trim-im2 SAMPLES=12`` on 2026-12-24 (seeds 1 to 12 at tt, schematic), with the runs of codes 0, 32 and 63 reused from the table above. The deck of that run chose its codes from a phasor that leaked the closing sample (see the design failures), so the codes it simulated are not the best ones. The projected columns were computed afterwards from each sample's even phasor at code 32 and the step per code at tt, assuming that the IM2 moves linearly with the code. They were not simulated. At the deck's own codes that linear prediction differs from the simulated IM2 by up to 0.15 µV.
+
+.. list-table:: Seeded samples at tt
+   :header-rows: 1
+
+   * - Seed
+     - IM2 at code 32
+     - IIP2 at code 32
+     - Deck's code
+     - IM2 there, simulated
+     - Improvement there
+     - Projected best code
+     - Projected IM2
+     - Projected improvement
+   * - 1
+     - 0.046 µV at 170°
+     - +108.1 dBm
+     - 34
+     - 0.094 µV
+     - -6.1 dB
+     - 31
+     - 0.022 µV
+     - 6.4 dB
+   * - 2
+     - 0.425 µV at -178°
+     - +88.9 dBm
+     - 18
+     - 0.159 µV
+     - 8.5 dB
+     - 20
+     - 0.114 µV
+     - 11.5 dB
+   * - 3
+     - 0.388 µV at -9°
+     - +89.8 dBm
+     - 35
+     - 0.301 µV
+     - 2.2 dB
+     - 42
+     - 0.173 µV
+     - 7.0 dB
+   * - 4
+     - 1.167 µV at 3°
+     - +80.2 dBm
+     - 55
+     - 0.281 µV
+     - 12.4 dB
+     - 63
+     - 0.291 µV
+     - 12.1 dB
+   * - 5
+     - 0.210 µV at -6°
+     - +95.0 dBm
+     - 46
+     - 0.370 µV
+     - -4.9 dB
+     - 37
+     - 0.085 µV
+     - 7.8 dB
+   * - 6
+     - 0.888 µV at 177°
+     - +82.5 dBm
+     - 9
+     - 0.432 µV
+     - 6.2 dB
+     - 8
+     - 0.314 µV
+     - 9.0 dB
+   * - 7
+     - 0.483 µV at -2°
+     - +87.7 dBm
+     - 45
+     - 0.131 µV
+     - 11.4 dB
+     - 45
+     - 0.157 µV
+     - 9.7 dB
+   * - 8
+     - 0.045 µV at 4°
+     - +108.5 dBm
+     - 39
+     - 0.189 µV
+     - -12.5 dB
+     - 33
+     - 0.013 µV
+     - 10.5 dB
+   * - 9
+     - 0.257 µV at 7°
+     - +93.3 dBm
+     - 36
+     - 0.105 µV
+     - 7.8 dB
+     - 39
+     - 0.045 µV
+     - 15.2 dB
+   * - 10
+     - 0.550 µV at -2°
+     - +86.6 dBm
+     - 43
+     - 0.201 µV
+     - 8.8 dB
+     - 47
+     - 0.177 µV
+     - 9.8 dB
+   * - 11
+     - 0.169 µV at 21°
+     - +97.0 dBm
+     - 33
+     - 0.171 µV
+     - -0.1 dB
+     - 37
+     - 0.012 µV
+     - 22.8 dB
+   * - 12
+     - 0.185 µV at 160°
+     - +96.1 dBm
+     - 31
+     - 0.162 µV
+     - 1.2 dB
+     - 28
+     - 0.112 µV
+     - 4.4 dB
+
+The median differential IIP2 is +91.5 dBm at code 32 and +96.4 dBm at the deck's codes, a median improvement of 4.2 dB (simulated). Projected at the best codes the median improvement is 9.8 dB and the lowest 4.4 dB. Both fall short of the 15 dB that was aimed for. The natural IM2 of these samples lies within 21° of the 0°/180° line, while the trim acts along 20°/200°, so the part across the trim line stays. Every sample is above +80 dBm before trim, 25 dB above the specification's +55 dBm.

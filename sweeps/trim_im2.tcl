@@ -78,8 +78,7 @@ proc main {arguments} {
 
     # Measure codes 0, 32 and 63 at every corner, unless the runs are to be reused
     if {$reuse} {
-        puts "reusing the runs in $out/vector"
-        file delete -force $out/samples
+        puts "reusing the runs in $out"
     } else {
         file delete -force $out
         file mkdir $out

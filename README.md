@@ -15,32 +15,51 @@ The replica sets the quad's base level to VBE plus 0.46 times the collector leve
 
 ## Results
 
-Every figure below comes from the schematic (transistors with the kit's estimated wire loads), from one `signoff run signoff/mixer.toml` on 2026-12-23 at the locked corners tt (27 °C, 2.5 V), slow_cold (ss, -40 °C, 2.375 V) and fast_hot (ff, 125 °C, 2.625 V). No row has been judged on an extracted layout or on the model yet.
+Every figure below comes from the schematic (transistors with the kit's estimated wire loads). The rows come from one `signoff run signoff/mixer.toml` on 2026-12-24 at the locked corners tt (27 °C, 2.5 V), slow_cold (ss, -40 °C, 2.375 V) and fast_hot (ff, 125 °C, 2.625 V), made by `.ci/run` in a clean clone. No row has been judged on an extracted layout or on the model yet.
 
 | Row | Limit | Worst | Corner | View |
 |---|---|---|---|---|
-| Conversion gain, -40 dBm | at least 8 dB | 10.46 dB | fast_hot | schematic (the specification asks for extracted) |
-| Conversion gain, -20 dBm per tone (function) | at least 8 dB | 10.42 dB | fast_hot | schematic |
-| Single-ended IIP2, no mismatch | at least +18 dBm | +33.9 dBm | fast_hot | schematic |
-| IIP3 | at least -5 dBm | +6.9 dBm | tt | schematic |
-| Peak npn13G2 VCE, -20 dBm per tone | at most 1.3 V | 1.235 V | fast_hot | schematic (the specification asks for extracted) |
+| Conversion gain, -40 dBm | at least 8 dB | 10.49 dB | fast_hot | schematic (the specification asks for extracted) |
+| Conversion gain, -20 dBm per tone (function) | at least 8 dB | 10.45 dB | fast_hot | schematic |
+| Single-ended IIP2, no mismatch | at least +18 dBm | +33.8 dBm | fast_hot | schematic |
+| IIP3 | at least -5 dBm | +6.8 dBm | tt | schematic |
+| Peak npn13G2 VCE, -20 dBm per tone | at most 1.3 V | 1.212 V | fast_hot | schematic (the specification asks for extracted) |
 | Trim step | at most 0.05% | 0.0440% | tt | schematic (the specification asks for extracted) |
 | Trim range up and down | at least ±1% | +1.274%, -1.150% | slow_cold | schematic (the specification asks for extracted) |
 | Supply current | at most 8 mA | 4.67 mA | tt | schematic |
 | IIP2 after trim, 5th percentile of 200 samples | at least +55 dBm | not measured | | model, not built yet |
 | Model gain against the transistors | within 1 dB | not measured | | model, not built yet |
-| Output offset sigma before trim (stretch) | at most 5 mV | 2.67 mV | tt, 30 samples | schematic |
+| Output offset sigma before trim (stretch) | at most 5 mV | 1.74 mV | tt, 30 samples | schematic |
 | DSB noise figure, an estimate from .noise (stretch) | at most 12 dB | 17.5 dB, missed | fast_hot | schematic |
 
-The project adds rows of its own on the headroom of the sg13_lv devices and on the trim step at both ends of the temperature range.
+In that run the noise bench gave no value at fast_hot, because its transient operating point failed there. After the step limit of that transient was halved (see the design failures), `signoff sim` of the noise bench gave 16.34, 15.48 and 17.52 dB at tt, slow_cold and fast_hot, and the table shows that figure.
+
+The project adds rows of its own on the headroom of the sg13_lv devices, on the trim step at both ends of the temperature range, and on the trim's reach.
 
 | Own row | Limit | Worst | Where |
 |---|---|---|---|
-| Largest sg13_lv terminal-pair voltage, supply ramped from 0 V, LO at -3 and +3 dBm, -40 and 125 °C | at most 1.32 V | 1.027 V | fast_hot, +3 dBm, -40 °C |
+| Largest sg13_lv terminal-pair voltage, supply ramped from 0 V, LO at -3 and +3 dBm, -40 and 125 °C | at most 1.32 V | 1.042 V | fast_hot, +3 dBm, -40 °C |
 | The same with IREF absent | at most 1.32 V | 1.204 V | fast_hot, -40 °C |
 | The same with IREF 300 ns after the supply | at most 1.32 V | 1.204 V | fast_hot, -40 °C |
-| The same with -20 dBm per tone | at most 1.32 V | 1.004 V | fast_hot |
+| The same with -20 dBm per tone | at most 1.32 V | 1.030 V | fast_hot |
 | Trim step at -40 and 125 °C | at most 0.05% | 0.0447% | fast_hot, -40 °C |
+| Trim reach: differential IM2 at code 0, fine deck, no mismatch | at least 0.6 µV | 0.955 µV | fast_hot |
+
+The trim reach limit is twice the sigma of the quad's share of the natural differential IM2 at tt (0.30 µV), so that the trim's half span covers about 95% of samples.
+
+### Differential IM2 and the trim
+
+Each differential IM2 or IIP2 figure comes from the fine two-tone deck (`benches/twotone_fine.sp`), which runs the RF drive upright and inverted at reltol 1e-6 and takes the mean. Its floor on the symmetric circuit is 0.030 µV at tt, 0.037 µV at slow_cold and 0.073 µV at fast_hot, 23 to 31 dB under the trim's half span. At -20 dBm per tone a differential IIP2 of +55 dBm is a differential IM2 of about 21 µV.
+
+| Figure (schematic, tt, `make trim-im2` on 2026-12-24) | Value |
+|---|---|
+| Trim's half span (codes 0 and 63 against code 32) | 1.11 µV, along 20°/200° |
+| Differential IIP2 at code 32, 12 seeded samples, median (lowest) | +91.5 dBm (+80.2 dBm) |
+| Differential IIP2 at the code the deck chose, median | +96.4 dBm (simulated; the deck chose from a leaky phasor, see the design failures) |
+| Improvement at the deck's codes, median | 4.2 dB (simulated) |
+| Improvement at the best codes, median (lowest) | 9.8 dB (4.4 dB), projected from the phasors, not simulated |
+
+The trim cancels only the part of the natural IM2 that lies on its own line. With eight instances per quad device the natural IM2 is small (median +91.5 dBm before trim), but it lies along 0°/180°, about 20° from the trim's line, so the improvement falls short of the 15 dB that was aimed for. The records, the budget by device parameter and the attempts are in `doc/im2_records.rst` and `doc/failures.rst`.
 
 Rows that miss, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
