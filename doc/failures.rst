@@ -78,3 +78,8 @@ The median improvement of the differential IIP2 by the trim was aimed at 15 dB o
 2. Eight instances per quad device: 4.2 dB median simulated at the codes the deck chose, and 9.8 dB median (4.4 dB lowest) projected at the best codes, over 12 samples (see the differential IM2 records). Four of the 16 samples were not run, for lack of time.
 
 The natural IM2 with eight instances lies within 21° of the 0°/180° line, and the trim acts along 20°/200°, because the common-mode path that the load trim acts on has a phase lag of its own. The part across the trim line stays after trim. A third attempt, aligning the phase of that path (shorter tail sinks turned it by 10° at a cost of 1.7 dB of gain), or a second trim in quadrature, has not been made.
+
+Trim sweep stopped on a missed row and then lost its sample runs
+----------------------------------------------------------------
+
+The first ``make trim-im2`` stopped after its nine runs of codes 0, 32 and 63, because ``signoff sim`` exits with an error when any row misses, and the sweep's ``--at code=0,32,63`` made the trim reach row judge code 32 as well. The sweep now reads and checks every run folder instead of trusting the exit status. Its reuse option then deleted the finished sample runs when the report was made again, so the seeded record rests on the report that the run had written, kept in the differential IM2 records. Reuse now keeps every run folder.
