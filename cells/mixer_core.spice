@@ -81,14 +81,4 @@ XRN1 BRN1 TAPN VSS rppd w=0.5u l=116u m=2
 XSN0 BRN0 VSS VDD VDD sg13_hv_pmos w=10u l=0.4u ng=2 m=1
 XRN0 BRN0 TAPN VSS rppd w=0.5u l=116u m=1
 
-* Wire loads
-XCIFP IFP VSS cparasitic c=20f
-XCIFN IFN VSS cparasitic c=20f
-XCEP EP VSS cparasitic c=15f
-XCEN EN VSS cparasitic c=15f
-XCBP BP VSS cparasitic c=15f
-XCBN BN VSS cparasitic c=15f
-XCTP TAPP VSS cparasitic c=10f
-XCTN TAPN VSS cparasitic c=10f
-
 .ends mixer_core

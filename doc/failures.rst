@@ -83,3 +83,18 @@ Trim sweep stopped on a missed row and then lost its sample runs
 ----------------------------------------------------------------
 
 The first ``make trim-im2`` stopped after its nine runs of codes 0, 32 and 63, because ``signoff sim`` exits with an error when any row misses, and the sweep's ``--at code=0,32,63`` made the trim reach row judge code 32 as well. The sweep now reads and checks every run folder instead of trusting the exit status. Its reuse option then deleted the finished sample runs when the report was made again, so the seeded record rests on the report that the run had written, kept in the differential IM2 records. Reuse now keeps every run folder.
+
+First drawn core failed DRC
+---------------------------
+
+The first full drawing of the core broke three rules of the kit's deck. The switches' pSD regions lay 0.18 µm apart at the 2.4 µm column pitch (pSD.b), the NWell enclosed the well tie by 0.5 µm where the thick oxide asks for more (NW.e1), and the jog from each trim array's tap line met the line at a corner only (M2.a and M2.b). One pSD region now covers the whole row of switches, the NWell and ThickGateOx reach 1 µm past the tie, and the jog overlaps the tap line.
+
+Quad tracks coupled the RF and LO nodes unequally
+-------------------------------------------------
+
+The first drawn core gave a differential IM2 of 53.8 µV at code 32 without mismatch (fine deck, tt), where the schematic gives 0.03 µV. That is a differential IIP2 of +47 dBm from the layout alone, and fifty times the trim's half span. Every quad row had its tracks in the same order, IFN, IFP, EP, EN, BP, BN from top to bottom, and each track couples most to its neighbours. The extraction gave 12.3 fF from EN to BP but 1.9 fF from EP to BP, and 8.2 fF from EP to IFP but 1.3 fF from EN to IFN. RF that reaches one LO node unequally mixes with itself in the quad, and the product lands at the IF differentially. The four rows now use four track orders, one for each symmetry of the circuit (RF with IF, LO with IF, and both exchanged), and a grounded strap separates the emitter straps from the base straps. The same pairs then read 3.13 and 3.12 fF, and 4.21 and 4.03 fF.
+
+Extracted core ran fifteen times slower
+---------------------------------------
+
+The gain bench took 81 s for 60 ns of transient on the extracted core against 5.5 s on the schematic. Two causes each cost about half. Magic extracts each of the 126 trim units and the 252 switch fingers as a separate OSDI device, where the schematic has one instance with m= per bit. It also leaves the body of every rppd as its own net, held by signoff with 1e15 Ω, and 142 such near-floating nodes slowed the time step. Lumping the units alone brought the run to 48 s, and removing the floating bodies as well to 5.5 s. ``layout/lump_units.py`` now writes the netlist that the models configuration simulates, with each body's capacitance split equally onto its two terminals and each bit's units lumped. It keeps 98.6% of Magic's capacitance, and signoff checks it against the schematic in LVS.
