@@ -1,7 +1,7 @@
 Differential IM2 records
 ========================
 
-The trim can only cancel what it reaches, so the differential IM2 at 3 MHz is measured with the fine two-tone deck (``benches/twotone_fine.sp``) and recorded here. Every figure on this page comes from the schematic (transistors with the kit's estimated wire loads) at tt (27 °C, 2.5 V) unless a corner is named. Tones are -20 dBm each at 870 and 873 MHz, the LO is 0 dBm at 868 MHz, and the IF loads are 1 pF. Phases are those of the 3 MHz cosine referred to t = 0, with both RF tones and the LO starting as sines at t = 0, so records of one deck can be compared by phase.
+The trim can only cancel what it reaches, so the differential IM2 at 3 MHz is measured with the fine two-tone deck (``benches/twotone_fine.sp``) and recorded here. Every figure on this page comes from the schematic (transistors with the kit's estimated wire loads) at tt (27 °C, 2.5 V) unless a corner is named, except in the section on the extracted core. Tones are -20 dBm each at 870 and 873 MHz, the LO is 0 dBm at 868 MHz, and the IF loads are 1 pF. Phases are those of the 3 MHz cosine referred to t = 0, with both RF tones and the LO starting as sines at t = 0, so records of one deck can be compared by phase.
 
 At these levels a differential IIP2 of +55 dBm is a differential IM2 of about 21 µV, and +75 dBm is about 2 µV.
 
@@ -276,3 +276,40 @@ The seeded record below is from ``make trim-im2 SAMPLES=12`` on 2026-12-24 (seed
      - 4.4 dB
 
 The median differential IIP2 is +91.5 dBm at code 32 and +96.4 dBm at the deck's codes, a median improvement of 4.2 dB (simulated). Projected at the best codes the median improvement is 9.8 dB and the lowest 4.4 dB. Both fall short of the 15 dB that was aimed for. The natural IM2 of these samples lies within 21° of the 0°/180° line, while the trim acts along 20°/200°, so the part across the trim line stays. Every sample is above +80 dBm before trim, 25 dB above the specification's +55 dBm.
+
+Extracted core
+--------------
+
+Once the core was drawn, every bench simulates it from its extraction (``doc/layout.rst``). The table gives the differential IM2 of the extracted core without mismatch at tt, from scratch runs of the fine deck through ``signoff sim`` on 2026-12-24. Each run is one layout version, named by what it changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - reltol
+     - Code 32
+     - Code 0
+   * - first drawing, one track order in every row
+     - 1e-6
+     - 53.8 µV at 179°
+     - not run to the end
+   * - first drawing
+     - 1e-5
+     - 52.0 µV at 179°
+     - 50.5 µV at 178°
+   * - four track orders, shield between emitter and base straps
+     - 1e-5
+     - 0.48 µV at 153°
+     - 0.46 µV at 51°
+   * - as drawn now, tracks of a pair equally long, shields between rows
+     - 1e-6
+     - 0.32 µV at 171°
+     - 0.81 µV at 25°
+   * - as drawn now
+     - 1e-5
+     - 0.22 µV at 181°
+     - 0.77 µV at 17°
+
+The layout as drawn adds 0.32 µV at tt (a differential IIP2 of +91 dBm), close to the trim's line, and the trim's half span on the extracted core is 1.09 µV at 16°. The first drawing showed how much the routing matters: unequal coupling of a few femtofarads between the emitter and base tracks gave fifty times the trim's reach (see the design failures).
+
+The fine deck in CI now runs at reltol 1e-5, abstol 1e-13 and vntol 1e-8, which takes about 8 minutes a polarity on the extracted core against 15 at reltol 1e-6. On the extracted core at tt it read within 0.12 µV of reltol 1e-6 at both codes. Note that the scratch run of the first circuit in the measurement table gave a floor of 0.62 µV at reltol 1e-5, so the CI figure carries an uncertainty of that order. The records above this section, and the trim sweep's decks, stay at reltol 1e-6.

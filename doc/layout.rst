@@ -64,6 +64,6 @@ Sign-off
 
 ``signoff run signoff/mixer_core.toml`` runs the kit's DRC deck, LVS against ``cells/mixer_core.spice``, capacitance extraction and the trim bench on the extracted core at the three corners. The models configuration simulates every bench on the extracted core.
 
-Magic leaves the body of each rppd as a floating net, which signoff holds with 1e15 Ω, and it extracts every trim unit as its own device. With those 142 near-floating nodes and 250 separate OSDI devices a transient ran about fifteen times slower than on the schematic. ``layout/lump_units.py`` therefore writes ``build/extracted/mixer_core_lumped.spice``, in which each resistor body's capacitance is split equally onto its two terminals and each bit's parallel units are one instance with m=, as in the schematic. The quad, the loads and every other capacitor are kept as extracted. The models configuration names this netlist in ``extracted``, and signoff checks that it matches the schematic and holds at least half of Magic's capacitance (it holds 98.6%, the rest being the capacitance between a body and its own terminal). Note that the lumped units share one mismatch draw per bit, as they do in the schematic.
+Magic leaves the body of each rppd as a floating net, which signoff holds with 1e15 Ω, and it extracts every trim unit as its own device. With those 142 near-floating nodes and 250 separate OSDI devices a transient ran about fifteen times slower than on the schematic. ``layout/lump_units.py`` therefore writes ``build/extracted/mixer_core_lumped.spice``, in which each resistor body's capacitance is split equally onto its two terminals and each bit's parallel units are one instance with m=, as in the schematic. The 28 quad dummies, whose terminals are all on VSS, are left out as LVS leaves them out. The quad, the loads and every other capacitor are kept as extracted. The models configuration names this netlist in ``extracted``, and signoff checks that it matches the schematic and holds at least half of Magic's capacitance (it holds 98.6%, the rest being the capacitance between a body and its own terminal). Note that the lumped units share one mismatch draw per bit, as they do in the schematic.
 
 The project's own rule script, ``layout/rules.py``, measures LU.b and the wide-metal spacing on the GDS (``make rules``, run in CI).

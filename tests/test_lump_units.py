@@ -75,6 +75,8 @@ check("three switch fingers in one instance", len(pmos) == 1 and pmos[0].endswit
 check("switch drain and source put in order", bool(pmos) and pmos[0].split()[1:4] == ["VDD", "TRIM0", "brp0"])
 units = [line for line in text.splitlines() if "rppd" in line and "w=0.5u" in line]
 check("two trim units in one instance", len(units) == 1 and units[0].endswith("m=2"))
+check("shorted dummy left out", "X7 " not in text)
+check("working device with two nets on one kept", "X8 IFP VSS VSS VSS npn13g2" in text)
 check("load fingers kept apart", len([line for line in text.splitlines() if "l=44u" in line]) == 2)
 
 # Refuse what it cannot read

@@ -7,6 +7,8 @@ X3 brp0 tapp VSS rppd l=0.116m w=0.5u b=0
 X4 brp0 tapp VSS rppd l=0.116m w=0.5u b=0
 X5 tapp IFP VSS rppd l=44u w=5u b=0
 X6 tapp IFP VSS rppd l=44u w=5u b=0
+X7 VSS VSS VSS VSS npn13g2 nx=1
+X8 IFP VSS VSS VSS npn13g2 nx=1
 Cw0 VSS net_1_2_3 1e-14
 Cw1 net_1_2_3 tapp 4e-15
 Cw2 net_1_2_3 net_n7_5_3 2e-15
