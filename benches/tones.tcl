@@ -250,12 +250,41 @@ proc tones::trim {upright inverted trimmed} {
         trim_gain_db [expr {$trimmed_iip2 - [dict get $before iip2_diff_dbm]}]]
 }
 
+# Half the difference of the differential IM2 between two trim codes
+# Both runs have the upright drive, so the odd-order part, which the load code
+# barely moves, falls out of the difference.
+proc tones::span {low high} {
+    variable tone1_hz
+    variable tone2_hz
+    variable lo_hz
+    set im2 [expr {$tone2_hz - $tone1_hz}]
+    set frequencies [list $tone1_hz $tone2_hz [expr {$tone1_hz - $lo_hz}] [expr {$tone2_hz - $lo_hz}] $im2]
+    set window [window $low $frequencies]
+    if {[window $high $frequencies] ne $window} {
+        error "second code's run has another time window"
+    }
+    foreach frequency [list $tone1_hz $tone2_hz] {
+        lassign [phasor [column $low rfd] $window $frequency] a_real a_imaginary
+        lassign [phasor [column $high rfd] $window $frequency] b_real b_imaginary
+        if {hypot($a_real - $b_real, $a_imaginary - $b_imaginary) > 0.01 * hypot($a_real, $a_imaginary)} {
+            error "second code's run does not carry the same RF drive at $frequency Hz"
+        }
+    }
+    lassign [phasor [difference [column $low ifp] [column $low ifn]] $window $im2] a_real a_imaginary
+    lassign [phasor [difference [column $high ifp] [column $high ifn]] $window $im2] b_real b_imaginary
+    set real [expr {0.5e6 * ($b_real - $a_real)}]
+    set imaginary [expr {0.5e6 * ($b_imaginary - $a_imaginary)}]
+    return [dict create half_span_uv [expr {hypot($real, $imaginary)}] half_span_re_uv $real \
+        half_span_im_uv $imaginary half_span_deg [expr {atan2($imaginary, $real) * 180.0 / acos(-1)}]]
+}
+
 proc tones::main {arguments} {
     set mode [lindex $arguments 0]
     if {!(($mode eq "gain" && [llength $arguments] == 2) ||
           ($mode eq "twotone" && [llength $arguments] in {2 3}) ||
-          ($mode eq "trim" && [llength $arguments] == 4))} {
-        puts stderr "usage: tones.tcl gain FILE | twotone FILE ?INVERTED_FILE? | trim UPRIGHT INVERTED TRIMMED"
+          ($mode eq "trim" && [llength $arguments] == 4) ||
+          ($mode eq "span" && [llength $arguments] == 3))} {
+        puts stderr "usage: tones.tcl gain FILE | twotone FILE ?INVERTED_FILE? | trim UPRIGHT INVERTED TRIMMED | span LOW_CODE HIGH_CODE"
         exit 2
     }
     if {[catch {

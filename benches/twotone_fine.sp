@@ -6,9 +6,8 @@
 
 .control
 * Tighten the tolerances, because the default ones leave a differential floor
-* of about 10 uV at 3 MHz, above the trim's whole effect. On the extracted core
-* at tt these read within 0.12 uV of reltol 1e-6 in half the time.
-set tolerances = ( reltol=1e-5 abstol=1e-13 vntol=1e-8 )
+* of about 10 uV at 3 MHz, above the trim's whole effect.
+set tolerances = ( reltol=1e-6 abstol=1e-14 vntol=1e-9 )
 option $tolerances
 set wr_singlescale
 set wr_vecnames

@@ -82,7 +82,7 @@ proc main {arguments} {
     } else {
         file delete -force $out
         file mkdir $out
-        simulate [list signoff/mixer.toml twotone_fine --corner tt,slow_cold,fast_hot --at code=0,32,63 --samples 0 -j $jobs --out $out/vector]
+        simulate [list sweeps/trim_im2.toml twotone_fine --corner tt,slow_cold,fast_hot --at code=0,32,63 --samples 0 -j $jobs --out $out/vector]
     }
 
     # Tabulate the trim vector and the floor at each corner

@@ -219,6 +219,23 @@ check trim_loss $figures trim_gain_db [expr {-20.0 * log10(2.0)}] 0.05
 puts "trim: a trimmed run on another window is refused"
 must_fail trim_other_window {tones::trim $upright $inverted $longer} "*another time window"
 
+puts "span: 6 uV at 20 degrees at the low code, 2 uV at 100 degrees at the high code"
+set low [tones::read_table [polarity_case span_low 1 6e-6 20 1e-6 -40]]
+set high [tones::read_table [polarity_case span_high 1 2e-6 100 1e-6 -40]]
+set expected_re [expr {0.5 * (2 * cos(100 * $pi / 180) - 6 * cos(20 * $pi / 180))}]
+set expected_im [expr {0.5 * (2 * sin(100 * $pi / 180) - 6 * sin(20 * $pi / 180))}]
+set figures [tones::span $low $high]
+check span_magnitude $figures half_span_uv [expr {hypot($expected_re, $expected_im)}] 0.005
+check span_real $figures half_span_re_uv $expected_re 0.005
+check span_imaginary $figures half_span_im_uv $expected_im 0.005
+set figures [tones::span $high $low]
+check span_swapped_real $figures half_span_re_uv [expr {-$expected_re}] 0.005
+check span_swapped_magnitude $figures half_span_uv [expr {hypot($expected_re, $expected_im)}] 0.005
+
+puts "span: a second run with the inverted drive, or on another window, is refused"
+must_fail span_inverted {tones::span $low $inverted} "*not carry the same RF drive*"
+must_fail span_other_window {tones::span $low $longer} "*another time window"
+
 puts "bad inputs"
 must_fail missing_file {tones::read_table [file join $scratch absent.dat]} "cannot read*"
 must_fail garbled {tones::read_table [file join $here cases garbled.dat]} "*is not a number"
