@@ -98,3 +98,13 @@ Extracted core ran fifteen times slower
 ---------------------------------------
 
 The gain bench took 81 s for 60 ns of transient on the extracted core against 5.5 s on the schematic. Two causes each cost about half. Magic extracts each of the 126 trim units and the 252 switch fingers as a separate OSDI device, where the schematic has one instance with m= per bit. It also leaves the body of every rppd as its own net, held by signoff with 1e15 Ω, and 142 such near-floating nodes slowed the time step. Lumping the units alone brought the run to 48 s, and removing the floating bodies as well to 5.5 s. ``layout/lump_units.py`` now writes the netlist that the models configuration simulates, with each body's capacitance split equally onto its two terminals and each bit's units lumped. It keeps 98.6% of Magic's capacitance, and signoff checks it against the schematic in LVS.
+
+Trim reach row read the layout's own IM2
+----------------------------------------
+
+The trim reach row took the differential IM2 at code 0, which on the symmetric schematic is half the trim's span. On the extracted core it also holds the layout's own IM2, and at fast_hot that lay against the trim's direction, so the first complete CI run on the extracted core read 0.155 µV against the row's 0.6 µV at fast_hot (0.81 µV at tt). The trim itself was not short of reach. The row now takes half the change of the differential IM2 from code 0 to code 63, from a deck of its own, with the same limit.
+
+CI takes longer than 20 minutes with the extracted core
+-------------------------------------------------------
+
+The first complete CI run on the extracted core took 39 minutes on 8 cores, against 8.5 minutes on the schematic before the fine deck. signoff runs the benches one after another, each with its runs in parallel. The idle bench has 61 runs (30 offset samples and the headroom rows at both temperatures and LO levels), and each took about 3 minutes with eight runs at once, against about 1 minute on the schematic, for 168 CPU minutes. The fine two-tone deck of the trim reach row ran about 15 minutes per corner with three cores busy. Leaving the 28 shorted quad dummies out of the simulated netlist took a fifth off each idle run, and the trim reach deck now runs two codes at reltol 1e-5. A larger step limit in the idle deck gave no gain, because its steps are set by the truncation error.

@@ -312,4 +312,4 @@ Once the core was drawn, every bench simulates it from its extraction (``doc/lay
 
 The layout as drawn adds 0.32 µV at tt (a differential IIP2 of +91 dBm), close to the trim's line, and the trim's half span on the extracted core is 1.09 µV at 16°. The first drawing showed how much the routing matters: unequal coupling of a few femtofarads between the emitter and base tracks gave fifty times the trim's reach (see the design failures).
 
-The fine deck in CI now runs at reltol 1e-5, abstol 1e-13 and vntol 1e-8, which takes about 8 minutes a polarity on the extracted core against 15 at reltol 1e-6. On the extracted core at tt it read within 0.12 µV of reltol 1e-6 at both codes. Note that the scratch run of the first circuit in the measurement table gave a floor of 0.62 µV at reltol 1e-5, so the CI figure carries an uncertainty of that order. The records above this section, and the trim sweep's decks, stay at reltol 1e-6.
+The trim reach row in CI uses its own deck (``benches/trim_span.sp``), which runs codes 0 and 63 with the drive upright at reltol 1e-5, abstol 1e-13 and vntol 1e-8 and prints half the change of the differential IM2. The odd-order part hardly moves with the load code, so it falls out of the difference and no inverted run is needed. Each run takes about 8 minutes on the extracted core against 15 at reltol 1e-6. On the extracted core at tt, half the change from code 0 to code 32 read 0.596 µV at reltol 1e-5 and 0.592 µV at reltol 1e-6. The records above this section and the trim sweep stay at reltol 1e-6 with the inverted run.

@@ -66,4 +66,55 @@ Sign-off
 
 Magic leaves the body of each rppd as a floating net, which signoff holds with 1e15 Ω, and it extracts every trim unit as its own device. With those 142 near-floating nodes and 250 separate OSDI devices a transient ran about fifteen times slower than on the schematic. ``layout/lump_units.py`` therefore writes ``build/extracted/mixer_core_lumped.spice``, in which each resistor body's capacitance is split equally onto its two terminals and each bit's parallel units are one instance with m=, as in the schematic. The 28 quad dummies, whose terminals are all on VSS, are left out as LVS leaves them out. The quad, the loads and every other capacitor are kept as extracted. The models configuration names this netlist in ``extracted``, and signoff checks that it matches the schematic and holds at least half of Magic's capacitance (it holds 98.6%, the rest being the capacitance between a body and its own terminal). Note that the lumped units share one mismatch draw per bit, as they do in the schematic.
 
-The project's own rule script, ``layout/rules.py``, measures LU.b and the wide-metal spacing on the GDS (``make rules``, run in CI).
+The project's own rule script, ``layout/rules.py``, measures LU.b and the wide-metal spacing on the GDS (``make rules``, run in CI). On the core as drawn it gives a worst LU.b distance of 2.1 µm, a smallest space of 0.50 µm beside a wide Metal2 line and 1.0 µm beside a wide Metal4 line, no wide-line space under 1.2 µm on Metal1 and Metal3, and no violation. Metal5 and the top metals are not drawn.
+
+Schematic and extracted figures
+-------------------------------
+
+The rows that the specification judges on the extracted core are compared below with the same benches on the schematic, whose wire loads were dropped when the core was drawn. The extracted figures come from the CI run of ``.ci/run`` on a clean clone on 2026-12-24, the schematic ones from ``signoff sim signoff/mixer.toml BENCH --schematic`` on the same day. Both simulate the other blocks from their schematics. The trim figures are equal to five digits, because the extraction adds capacitance only and the trim bench is a DC sweep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Schematic, worst
+     - Extracted, worst
+     - Corner
+   * - Conversion gain, -40 dBm
+     - at least 8 dB
+     - 10.50 dB
+     - 10.44 dB
+     - fast_hot
+   * - Conversion gain, -20 dBm per tone
+     - at least 8 dB
+     - 10.46 dB
+     - 10.40 dB
+     - fast_hot
+   * - Peak npn13G2 VCE, -20 dBm per tone
+     - at most 1.3 V
+     - 1.213 V
+     - 1.213 V
+     - fast_hot
+   * - Trim step
+     - at most 0.05%
+     - 0.0440%
+     - 0.0440%
+     - tt
+   * - Trim range up and down
+     - at least ±1%
+     - +1.274%, -1.150%
+     - +1.274%, -1.150%
+     - slow_cold
+   * - Single-ended IIP2
+     - at least +18 dBm
+     - +33.77 dBm
+     - +33.79 dBm
+     - fast_hot
+   * - IIP3
+     - at least -5 dBm
+     - +6.79 dBm (slow_cold)
+     - +6.47 dBm (tt)
+     -
+
+The drawn core also runs its own configuration, in which the trim bench simulates Magic's extraction of the core alone. It gives a largest step of 0.0440% at tt (0.0439% at slow_cold and fast_hot).

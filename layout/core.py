@@ -218,7 +218,6 @@ def draw_loads(d, axis, y_finger):
 
     # Tap sections, each fed from the VDD strap above and reaching its tap line in Metal3
     y_tap = y_finger + 50.5
-    taps = {}
     for net, x in (("TAPP", axis - 14.0), ("TAPN", axis + 2.0)):
         d.place(tap, x, y_tap)
         d.bodies.append((db.DBox(x, y_tap, x + 12.0, y_tap + 6.0), "VDD", net))
@@ -227,7 +226,6 @@ def draw_loads(d, axis, y_finger):
         d.box("Metal3", x + 0.5, lines[net] - 0.5, x + 11.5, y_tap - 0.1)
         d.via("Via2", centre, lines[net], nx=24, ny=2)
         d.stack("Metal1", "Metal4", centre, y_tap + 6.28, nx=24, ny=1)
-        taps[net] = centre
     return lines, spans, y_tap + 6.28
 
 

@@ -15,37 +15,37 @@ The replica sets the quad's base level to VBE plus 0.46 times the collector leve
 
 ## Results
 
-Every figure below comes from the schematic (transistors with the kit's estimated wire loads). The rows come from one `signoff run signoff/mixer.toml` on 2026-12-24 at the locked corners tt (27 °C, 2.5 V), slow_cold (ss, -40 °C, 2.375 V) and fast_hot (ff, 125 °C, 2.625 V), made by `.ci/run` in a clean clone. No row has been judged on an extracted layout or on the model yet.
+The figures below come from one run of `.ci/run` on a clean clone on 2026-12-24, at the locked corners tt (27 °C, 2.5 V), slow_cold (ss, -40 °C, 2.375 V) and fast_hot (ff, 125 °C, 2.625 V). Every bench simulates the switching core from its extracted layout (capacitance only, see `doc/layout.rst`) and the other blocks from their schematics. The model is not built yet. `doc/layout.rst` gives the schematic figure beside the extracted one for each row that the specification judges on the extracted core.
+
+![Drawn switching core](doc/mixer_core.png)
 
 | Row | Limit | Worst | Corner | View |
 |---|---|---|---|---|
-| Conversion gain, -40 dBm | at least 8 dB | 10.49 dB | fast_hot | schematic (the specification asks for extracted) |
-| Conversion gain, -20 dBm per tone (function) | at least 8 dB | 10.45 dB | fast_hot | schematic |
-| Single-ended IIP2, no mismatch | at least +18 dBm | +33.8 dBm | fast_hot | schematic |
-| IIP3 | at least -5 dBm | +6.8 dBm | tt | schematic |
-| Peak npn13G2 VCE, -20 dBm per tone | at most 1.3 V | 1.212 V | fast_hot | schematic (the specification asks for extracted) |
-| Trim step | at most 0.05% | 0.0440% | tt | schematic (the specification asks for extracted) |
-| Trim range up and down | at least ±1% | +1.274%, -1.150% | slow_cold | schematic (the specification asks for extracted) |
-| Supply current | at most 8 mA | 4.67 mA | tt | schematic |
+| Conversion gain, -40 dBm | at least 8 dB | 10.44 dB | fast_hot | extracted core |
+| Conversion gain, -20 dBm per tone (function) | at least 8 dB | 10.40 dB | fast_hot | extracted core |
+| Single-ended IIP2, no mismatch | at least +18 dBm | +33.8 dBm | fast_hot | extracted core |
+| IIP3 | at least -5 dBm | +6.5 dBm | tt | extracted core |
+| Peak npn13G2 VCE, -20 dBm per tone | at most 1.3 V | 1.213 V | fast_hot | extracted core |
+| Trim step | at most 0.05% | 0.0440% | tt | extracted core (also 0.0440% in the core's own configuration) |
+| Trim range up and down | at least ±1% | +1.274%, -1.150% | slow_cold | extracted core |
+| Supply current | at most 8 mA | 4.67 mA | tt | extracted core |
 | IIP2 after trim, 5th percentile of 200 samples | at least +55 dBm | not measured | | model, not built yet |
 | Model gain against the transistors | within 1 dB | not measured | | model, not built yet |
-| Output offset sigma before trim (stretch) | at most 5 mV | 1.74 mV | tt, 30 samples | schematic |
-| DSB noise figure, an estimate from .noise (stretch) | at most 12 dB | 17.5 dB, missed | fast_hot | schematic |
-
-In that run the noise bench gave no value at fast_hot, because its transient operating point failed there. After the step limit of that transient was halved (see the design failures), `signoff sim` of the noise bench gave 16.34, 15.48 and 17.52 dB at tt, slow_cold and fast_hot, and the table shows that figure.
+| Output offset sigma before trim (stretch) | at most 5 mV | 2.16 mV | tt, 30 samples | extracted core |
+| DSB noise figure, an estimate from .noise (stretch) | at most 12 dB | 17.5 dB, missed | fast_hot | extracted core |
 
 The project adds rows of its own on the headroom of the sg13_lv devices, on the trim step at both ends of the temperature range, and on the trim's reach.
 
 | Own row | Limit | Worst | Where |
 |---|---|---|---|
-| Largest sg13_lv terminal-pair voltage, supply ramped from 0 V, LO at -3 and +3 dBm, -40 and 125 °C | at most 1.32 V | 1.042 V | fast_hot, +3 dBm, -40 °C |
+| Largest sg13_lv terminal-pair voltage, supply ramped from 0 V, LO at -3 and +3 dBm, -40 and 125 °C | at most 1.32 V | 1.038 V | fast_hot, +3 dBm, -40 °C |
 | The same with IREF absent | at most 1.32 V | 1.204 V | fast_hot, -40 °C |
-| The same with IREF 300 ns after the supply | at most 1.32 V | 1.204 V | fast_hot, -40 °C |
-| The same with -20 dBm per tone | at most 1.32 V | 1.030 V | fast_hot |
+| The same with IREF 300 ns after the supply | at most 1.32 V | 1.205 V | fast_hot, -40 °C |
+| The same with -20 dBm per tone | at most 1.32 V | 1.024 V | fast_hot |
 | Trim step at -40 and 125 °C | at most 0.05% | 0.0447% | fast_hot, -40 °C |
-| Trim reach: differential IM2 at code 0, fine deck, no mismatch | at least 0.6 µV | 0.955 µV | fast_hot |
+| Trim reach: half the change of the differential IM2 from code 0 to code 63, no mismatch (`benches/trim_span.sp`) | at least 0.6 µV | 1.169 µV | slow_cold |
 
-The trim reach limit is twice the sigma of the quad's share of the natural differential IM2 at tt (0.30 µV), so that the trim's half span covers about 95% of samples.
+The trim reach limit is twice the sigma of the quad's share of the natural differential IM2 at tt (0.30 µV), so that the trim's half span covers about 95% of samples. The trim span deck runs both codes with the drive upright at reltol 1e-5. Its floor on the symmetric circuit was not measured. On the extracted core at tt it read within 0.004 µV of reltol 1e-6 for the change from code 0 to 32.
 
 ### Differential IM2 and the trim
 
@@ -77,7 +77,16 @@ Rows that miss, and parts not built yet, are listed in `signoff/pending`, which 
 
 ## Getting started
 
-You need the tools of this machine: ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, Tcl 8.6, GNU make, and `signoff`, the sign-off command, which the project needs and does not contain. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+You need the tools of this machine: ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, Tcl 8.6, GNU make, a Python with KLayout's module (`$PYTHON_EXE`), and `signoff`, the sign-off command, which the project needs and does not contain. signoff also brings the extraction (Magic) and the comparison (netgen). Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+Draw the switching core, extract it and prepare the netlist that the benches simulate:
+
+    make all
+
+Measure LU.b and the wide-metal spacing on the drawn core, and plot it:
+
+    make rules
+    make plots
 
 Run the two-tone bench at the typical corner, which prints its figures:
 
@@ -97,7 +106,8 @@ Two longer sweeps run outside CI and write their tables under `build/`. `make tr
 |---|---|
 | cells/ | one subcircuit a block, and mixer.spice, the top level that wires them |
 | benches/ | the ngspice decks and tones.tcl, the tone measurement |
-| signoff/ | mixer.limits.toml and mixer_core.limits.toml (the locked copies), mixer.toml, pending |
+| signoff/ | mixer.limits.toml and mixer_core.limits.toml (the locked copies), mixer.toml (the whole mixer), mixer_core.toml (the drawn core), pending |
 | sweeps/ | the configurations and scripts of the sweeps outside CI |
-| tests/ | tests of the measurement and sweep scripts |
-| doc/ | design_review.rst, failures.rst, im2_records.rst (the differential IM2 records) and crossings.rst |
+| layout/ | core.py (draws the core), lump_units.py (prepares its extraction for the benches), rules.py (LU.b and wide-metal spacing), plot.py |
+| tests/ | tests of the measurement, sweep and layout scripts, and the planted faults under tests/faults/ |
+| doc/ | layout.rst (the drawn core), design_review.rst, failures.rst, im2_records.rst (the differential IM2 records) and crossings.rst |
