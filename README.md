@@ -49,7 +49,7 @@ The trim reach limit is twice the sigma of the quad's share of the natural diffe
 
 ### Differential IM2 and the trim
 
-Each differential IM2 or IIP2 figure comes from the fine two-tone deck (`benches/twotone_fine.sp`), which runs the RF drive upright and inverted at reltol 1e-6 and takes the mean. Its floor on the symmetric circuit is 0.030 µV at tt, 0.037 µV at slow_cold and 0.073 µV at fast_hot, 23 to 31 dB under the trim's half span. At -20 dBm per tone a differential IIP2 of +55 dBm is a differential IM2 of about 21 µV.
+The figures in this section are schematic records made before the core was drawn (the extracted core's are in `doc/im2_records.rst`). Each comes from the fine two-tone deck (`benches/twotone_fine.sp`), which runs the RF drive upright and inverted at reltol 1e-6 and takes the mean. Its floor on the symmetric circuit is 0.030 µV at tt, 0.037 µV at slow_cold and 0.073 µV at fast_hot, 23 to 31 dB under the trim's half span. At -20 dBm per tone a differential IIP2 of +55 dBm is a differential IM2 of about 21 µV.
 
 | Figure (schematic, tt, `make trim-im2` on 2026-12-24) | Value |
 |---|---|
