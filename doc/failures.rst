@@ -108,3 +108,8 @@ CI takes longer than 20 minutes with the extracted core
 -------------------------------------------------------
 
 The first complete CI run on the extracted core took 39 minutes on 8 cores, against 8.5 minutes on the schematic before the fine deck. signoff runs the benches one after another, each with its runs in parallel. The idle bench has 61 runs (30 offset samples and the headroom rows at both temperatures and LO levels), and each took about 3 minutes with eight runs at once, against about 1 minute on the schematic, for 168 CPU minutes. The fine two-tone deck of the trim reach row ran about 15 minutes per corner with three cores busy. Leaving the 28 shorted quad dummies out of the simulated netlist took a fifth off each idle run, and the trim reach deck now runs two codes at reltol 1e-5. A larger step limit in the idle deck gave no gain, because its steps are set by the truncation error.
+
+Planted fault's build failed when both faults were drawn at once
+----------------------------------------------------------------
+
+A CI run failed with the fault ``trim_bits_exchanged`` reported as a failed build, not a catch. signoff builds the two faults of the core side by side, and both copies of ``layout/core.py`` loaded the kit's PCell library at once. That library writes a preprocessed module under a fixed name in the temporary folder and deletes it after loading, so one drawing deleted the other's file and stopped with ``FileNotFoundError``. The earlier CI runs had passed by timing alone. The layout script now gives the library a temporary folder of its own for each run, and the drawn GDS is unchanged (compared with KLayout's LayoutDiff).

@@ -1,13 +1,22 @@
 # Switching core layout
 
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 PDK_PYTHON = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [PDK_PYTHON, PDK_PYTHON + "/pycell4klayout-api/source/python"]
 
 import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+# The kit's PCell library writes and removes fixed names in the temporary folder
+# while it loads, so two drawings at once (the planted faults build side by side)
+# would delete each other's files; each run gets its own folder.
+tempfile.tempdir = tempfile.mkdtemp(prefix="core-pcells-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
