@@ -5,9 +5,16 @@ PYTHON := $(or $(PYTHON_EXE),python3)
 GDS := build/layout/mixer_core.gds
 EXTRACTED := build/extracted/mixer_core_lumped.spice
 
-.PHONY: all layout extract rules plots test unit signoff twotone clean
+.PHONY: all model layout extract rules plots test unit signoff twotone clean
 
-all: layout extract
+all: model layout extract
+
+# Compile the behavioural model
+model: build/model/mixer_model.osdi
+
+build/model/mixer_model.osdi: model/mixer_model.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # Draw the switching core from the kit's PCells
 layout: $(GDS)
@@ -38,6 +45,7 @@ unit:
 	tclsh tests/test_tones.tcl
 	tclsh tests/test_bench_times.tcl
 	tclsh tests/test_trim_im2.tcl
+	tclsh tests/test_model_bench.tcl
 	$(PYTHON) tests/test_rules.py
 	$(PYTHON) tests/test_lump_units.py
 
@@ -60,6 +68,29 @@ crossings:
 .PHONY: trim-im2
 trim-im2:
 	tclsh sweeps/trim_im2.tcl $(SAMPLES) $(REUSE)
+
+# Datasheet sweeps and plots, outside CI
+DATASHEET := build/datasheet
+PLOT_PYTHON := build/venv/bin/python
+MODEL_SAMPLES ?= $(DATASHEET)/model/spec/model/tt/model_samples.csv
+
+.PHONY: datasheet
+datasheet: $(DATASHEET)/twotone_lo/spec/values.csv $(DATASHEET)/gain_temp/spec/values.csv $(DATASHEET)/trim_table/spec/values.csv $(PLOT_PYTHON)
+	$(PLOT_PYTHON) sweeps/datasheet_plots.py $(DATASHEET) $(MODEL_SAMPLES) doc
+
+$(DATASHEET)/twotone_lo/spec/values.csv: benches/twotone.sp benches/twotone_sources.inc
+	signoff sim signoff/mixer.toml twotone --corner tt --at lo_dbm=-3,-1.5,0,1.5,3 -j 3 --out $(DATASHEET)/twotone_lo || { rm -f $@; exit 1; }
+
+$(DATASHEET)/gain_temp/spec/values.csv: benches/gain.sp
+	signoff sim signoff/mixer.toml gain --corner tt --at temp=-40,0,27,85,125 -j 3 --out $(DATASHEET)/gain_temp || { rm -f $@; exit 1; }
+
+$(DATASHEET)/trim_table/spec/values.csv: sweeps/datasheet.toml sweeps/trim_table.sp
+	signoff sim sweeps/datasheet.toml trim_table --corner tt,slow_cold,fast_hot -j 3 --out $(DATASHEET)/trim_table || { rm -f $@; exit 1; }
+
+# Install matplotlib in a virtual environment of its own
+$(PLOT_PYTHON):
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet matplotlib
 
 # Two tones at the typical corner
 twotone:
