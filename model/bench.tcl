@@ -246,6 +246,30 @@ wrdata lo.dat lod
     return $deck
 }
 
+# Two copies at codes 0 and 63 in one netlist, for the trim's IM2 vector
+# Both copies take the same time steps, so the numerical error of the
+# differential IM2 falls out of their difference. Copy A also gives the LO.
+proc model::pair_deck {title header netlist} {
+    variable root
+    set handle [open [file join $root benches twotone_pair.sp]]
+    set body [read $handle]
+    close $handle
+    set edits {
+        ".include cells/mixer.spice\n" ""
+        ".save v(RFP_A)" ".save v(xa.BP) v(xa.BN) v(RFP_A)"
+        "linearize v(RFP_A)" "linearize v(xa.BP) v(xa.BN) v(RFP_A)"
+        "wrdata pair_b.dat rfd ifp ifn\n" "wrdata pair_b.dat rfd ifp ifn\nlet lod = v(xa.BP) - v(xa.BN)\nwrdata lo.dat lod\n"
+    }
+    foreach {old new} $edits {
+        if {[string first $old $body] < 0} {
+            error "benches/twotone_pair.sp has no '[string trim $old]'"
+        }
+        set body [string map [list $old $new] $body]
+    }
+    set body [join [lrange [split $body \n] 1 end] \n]
+    return "[deck_start $title $header $netlist]$body"
+}
+
 # Transconductor sweep and trim table, nominal devices
 proc model::blocks_deck {title header netlist} {
     set deck [deck_start $title $header $netlist]
@@ -376,28 +400,48 @@ proc model::block_parameters {folder temperature} {
         error "trim table has [llength $table] codes, not 64"
     }
 
-    # Single-ended IM2 and gain of the transistors
-    set columns [tones::read_table [file join $folder twotone twotone.dat]]
-    set figures [tones::twotone $columns]
-    set window [tones::window $columns [list $tone1_hz $tone2_hz 2e6 3e6 5e6 1e6 8e6]]
-    set common {}
-    foreach p [dict get $columns ifp] n [dict get $columns ifn] {
-        lappend common [expr {0.5 * ($p + $n)}]
+    # Single-ended IM2 and gain of the transistors, the mean of both copies of a pair
+    set runs [file join $folder twotone]
+    set files [list [file join $runs twotone.dat]]
+    if {[file exists [file join $folder pair]]} {
+        set runs [file join $folder pair]
+        set files [list [file join $runs pair_a.dat] [file join $runs pair_b.dat]]
     }
-    lassign [tones::phasor $common $window 3e6] real imaginary
+    lassign {0.0 0.0 0.0 0.0 0.0} gain iip2_se iip3 real imaginary
+    foreach path $files {
+        set columns [tones::read_table $path]
+        set figures [tones::twotone $columns]
+        set window [tones::window $columns [list $tone1_hz $tone2_hz 2e6 3e6 5e6 1e6 8e6]]
+        set common {}
+        foreach p [dict get $columns ifp] n [dict get $columns ifn] {
+            lappend common [expr {0.5 * ($p + $n)}]
+        }
+        lassign [tones::phasor $common $window 3e6] part_real part_imaginary
+        set share [expr {1.0 / [llength $files]}]
+        set real [expr {$real + $share * $part_real}]
+        set imaginary [expr {$imaginary + $share * $part_imaginary}]
+        set gain [expr {$gain + $share * [dict get $figures cg_db]}]
+        set iip3 [expr {$iip3 + $share * [dict get $figures iip3_dbm]}]
+        set iip2_se [expr {$iip2_se + $share * 0.5 * ([dict get $figures iip2_p_dbm] + [dict get $figures iip2_n_dbm])}]
+    }
     set output_deg [expr {atan2($imaginary, $real) * 180.0 / acos(-1)}]
     set pole_deg [expr {atan(2.0 * acos(-1) * 3e6 * $load * 1e-12) * 180.0 / acos(-1)}]
     lassign [second_order_phase $output_deg $pole_deg] sign phase
-    set iip2_se [expr {0.5 * ([dict get $figures iip2_p_dbm] + [dict get $figures iip2_n_dbm])}]
+    set values [dict create]
+    if {[llength $files] == 2} {
+        set span [tones::span [tones::read_table [lindex $files 0]] [tones::read_table [lindex $files 1]]]
+        dict set values half_span_uv [dict get $span half_span_uv]
+        dict set values half_span_deg [dict get $span half_span_deg]
+    }
 
     # LO amplitude at the quad bases
-    set lo [tones::read_table [file join $folder twotone lo.dat]]
+    set lo [tones::read_table [file join $runs lo.dat]]
     set alo [tones::amplitude [dict get $lo lod] [tones::window $lo [list $lo_hz]] $lo_hz]
 
-    return [dict create gm $transconductance alpha3 $alpha3 it $tail \
+    return [dict merge $values [dict create gm $transconductance alpha3 $alpha3 it $tail \
         alpha2 [expr {$sign * [alpha2_from_iip2 $iip2_se]}] phi2 $phase \
         alo $alo rl $load temp_c $temperature table $table \
-        iip2_se_dbm $iip2_se cg_db [dict get $figures cg_db] iip3_dbm [dict get $figures iip3_dbm]]
+        iip2_se_dbm $iip2_se cg_db $gain iip3_dbm $iip3]]
 }
 
 proc model::mismatch_sigmas {folder temperature} {
@@ -698,11 +742,17 @@ proc model::main {} {
     set folders {}
     foreach part $parts {
         set base [file join $folder $part]
-        write_file [file join $base twotone deck.sp] [twotone_deck "Two tones, $part" [dict get $headers $part] $netlist]
+        if {$part eq "corner"} {
+            write_file [file join $base pair deck.sp] [pair_deck "Two tones on a pair, $part" [dict get $headers $part] $netlist]
+            lappend folders [file join $base pair]
+        } else {
+            write_file [file join $base twotone deck.sp] [twotone_deck "Two tones, $part" [dict get $headers $part] $netlist]
+            lappend folders [file join $base twotone]
+        }
         write_file [file join $base blocks deck.sp] [blocks_deck "Model blocks, $part" [dict get $headers $part] $netlist]
         write_file [file join $base mismatch deck.sp] \
             [mismatch_deck "Block copies, $part" [dict get $headers ${part}_mismatch] $netlist]
-        lappend folders [file join $base twotone] [file join $base blocks] [file join $base mismatch]
+        lappend folders [file join $base blocks] [file join $base mismatch]
     }
     simulate $folders
 
@@ -762,6 +812,9 @@ proc model::main {} {
     lassign [half_span [dict get $results held [expr {$samples + 2}]] \
         [dict get $results held [expr {$samples + 3}]]] span span_deg
 
+    set transistor_span [dict get $corner_values half_span_uv]
+    set transistor_span_deg [dict get $corner_values half_span_deg]
+
     set p5_trimmed [lowest $trimmed $rank]
     set p5_untrimmed [lowest $untrimmed $rank]
     set figures [dict create \
@@ -773,8 +826,12 @@ proc model::main {} {
         cg_transistor_db $transistor_gain \
         iip2_se_transistor_dbm [dict get $corner_values iip2_se_dbm] \
         iip2_se_model_dbm $model_iip2_se \
+        half_span_uv $transistor_span \
+        half_span_deg $transistor_span_deg \
         model_span_uv $span \
         model_span_deg $span_deg \
+        trim_vector_error_db [expr {abs(20.0 * log10($span / $transistor_span))}] \
+        trim_vector_error_deg [expr {abs([wrap_degrees [expr {$span_deg - $transistor_span_deg}]])}] \
         gm_ms [expr {1e3 * [dict get $corner_values gm]}] \
         alpha2_per_v [dict get $corner_values alpha2] \
         alpha3_per_v2 [dict get $corner_values alpha3] \

@@ -147,6 +147,13 @@ check phasor_3_imaginary $i3 [expr {2e-6 * sin(acos(-1) / 6)}] 1e-9
 check phasor_2_real $r2 0.1 1e-6
 check phasor_5_imaginary $i5 -0.02 1e-6
 
+puts "pair deck: the committed deck takes the LO and loses its own include"
+set pair [model::pair_deck "Pair" "* header" /cells.spice]
+check pair_lo_written [regexp -line {^wrdata lo\.dat lod$} $pair] 1
+check pair_lo_saved [regexp -line {^\.save v\(xa\.BP\) v\(xa\.BN\)} $pair] 1
+check pair_no_own_include [regexp -line {^\.include cells/mixer\.spice$} $pair] 0
+check pair_title [string match "\* Pair\n*" $pair] 1
+
 puts "tables: a garbled or missing table is refused"
 model::write_file [file join $scratch table.dat] " v-sweep ip\n 0.0 1e-3\n 1.0 inf"
 must_fail table_inf {model::read_columns [file join $scratch table.dat]} "*'inf' is not a number*"

@@ -1,0 +1,61 @@
+Behavioural model
+=================
+
+The Verilog-A module ``model/mixer_model.va`` describes the mixer by the balancing-factor analysis of "Characterization of IIP2 and DC-Offsets in Transconductance Mixers" (Kivekäs, Pärssinen, Halonen), Sections II.A to II.C. OpenVAF compiles it with ``make model``. The model bench (``model/bench.tcl``) takes every parameter from block simulations at the corner, runs 200 seeded mismatch samples in one ngspice session and prints the specification's IIP2 after trim and the model's gain error.
+
+Equations
+---------
+
+Each side of the transconductor carries half the tail current and half the transconductance, split by the transconductance mismatch:
+
+.. math::
+
+   i_P = \frac{I_T}{2} + \frac{g_m (1 + \Delta g_m)}{2}\left(v + \alpha_3' v^3 + \alpha_2' w\right), \qquad
+   i_N = \frac{I_T}{2} + \frac{g_m (1 - \Delta g_m)}{2}\left(-v - \alpha_3' v^3 + \alpha_2' w\right)
+
+where :math:`v` is the differential voltage at the RF pins, which the model terminates in 2 × 25 Ω. The second-order current :math:`w` is :math:`v^2` passed through a zero and a pole, normalized to unity at 3 MHz, so that it leads by the phase :math:`\varphi_2` that the tail sinks give the common-mode current at the IM2 frequency:
+
+.. math::
+
+   \tau_p \dot w + w = k \left(v^2 + \tau_z \frac{d v^2}{dt}\right)
+
+Each switch pair is a tanh of the LO with its own VBE offset, where the LO input is a unit sine and :math:`A_{LO}` is the fundamental of the differential base drive:
+
+.. math::
+
+   f_1 = \tfrac{1}{2}\left(1 + \tanh\frac{A_{LO}\,\mathrm{lo} + \Delta V_P}{2 V_t}\right), \qquad
+   f_3 = \tfrac{1}{2}\left(1 + \tanh\frac{-A_{LO}\,\mathrm{lo} + \Delta V_N}{2 V_t}\right)
+
+   i_{IFP} = f_1 i_P + f_3 i_N, \qquad i_{IFN} = (1 - f_1) i_P + (1 - f_3) i_N
+
+The loads are :math:`R_P = R_L (1 + \Delta R/2 + t(\mathrm{code}))` and :math:`R_N = R_L (1 - \Delta R/2)`, where :math:`t` is the trim table of the core against the balanced N load, and each output drives the bench's 1 pF. The duty-cycle mechanism of the analysis is not written out as a formula. It follows from the tanh switches, whose mean conduction moves by :math:`\Delta V/(\pi A_{LO})` for a sine LO.
+
+Parameters and their sources
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Source, at the corner (and again at tt for the choice of code)
+   * - :math:`g_m`, :math:`\alpha_3'`, :math:`I_T`
+     - DC sweep of the transconductor with its bias, drains held at the emitter level of the whole mixer at rest, a least-squares fit of the odd part over ±100 mV
+   * - :math:`\alpha_2'`
+     - single-ended IIP2 of the whole mixer (two tones, code 32), :math:`\alpha_2' = 1/(\pi \eta\, \mathrm{iip2_{SE}})` with :math:`\eta = 0.5` and iip2 the peak pin voltage per tone
+   * - :math:`\varphi_2`
+     - phase of the common-mode IM2 at the two outputs in the same run, less the half turn of the falling outputs and plus the lag of the load pole
+   * - :math:`A_{LO}`
+     - fundamental of the differential quad base voltage in the same run
+   * - :math:`R_L` and the trim table
+     - DC sweep of the core over the 64 codes, with the quad off
+   * - :math:`\sigma(\Delta V)`, :math:`\sigma(\Delta R)`, :math:`\sigma(\Delta g_m)`
+     - 40 copies of the core and of the transconductor in one DC run with the kit's mismatch sections, the pair offsets read from the collector currents of each pair with the other pair off
+
+The row's own header has no mismatch sections, so the bench writes its own headers with the ``_mismatch`` sections. It stops when a measured sigma is zero, which a nominal header would give. Each sample keeps four normalized draws, scaled by the typical sigmas for the choice of code and by the corner's sigmas for the held run.
+
+Model bench
+-----------
+
+The bench runs the block simulations of the corner and of tt side by side, then one ngspice session with 200 sample instances and three nominal instances (codes 32, 0 and 63). The session first runs at tt with every sample at code 32. It measures each sample's differential IM2 phasor at 3 MHz and the trim's IM2 vector from the nominal instances at codes 0 and 63, and chooses for each sample the code whose trim value lies nearest the one that cancels the IM2 along the trim's line. It then alters the model to the corner's parameters and the corner's sigmas, holds each sample's code and runs again, and finally runs with every code at 32. The time step is fixed at 10 ps, and the bench stops if ngspice took any other step, since only a uniform grid keeps the exact bins free of error. The second-order figures run with the tail current left out, which only shifts the DC level, because at a 0.7 V output level the current tolerance of the solver leaves an error of the same order as the IM2.
+
+The bench prints the 5th percentile (the 11th lowest of 200) of the differential IIP2 after trim, the same with every code held at 32, the improvement between the two, the model's gain against the transistors' gain at -20 dBm per tone, the measured sigmas and parameters, and writes the samples to ``model_samples.csv`` in its run folder.
