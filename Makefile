@@ -46,15 +46,21 @@ unit:
 	tclsh tests/test_bench_times.tcl
 	tclsh tests/test_trim_im2.tcl
 	tclsh tests/test_model_bench.tcl
+	tclsh tests/test_model_compare.tcl
 	$(PYTHON) tests/test_rules.py
 	$(PYTHON) tests/test_lump_units.py
 
+# Run every configuration side by side, then print each log whole
 signoff:
 	@mkdir -p build; \
+	for config in $(CONFIGS); do \
+		signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & \
+	done; \
+	wait; \
 	status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+		cat build/signoff-$$(basename $$config .toml).log; \
 		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; \
 	exit $$status
@@ -63,6 +69,11 @@ signoff:
 .PHONY: crossings
 crossings:
 	tclsh sweeps/crossings.tcl $(BENCHES)
+
+# Model against the transistors' trim vector and seeded samples, outside CI
+.PHONY: model-compare
+model-compare: model
+	tclsh sweeps/model_compare.tcl
 
 # Trim vector and seeded trim search at transistor level, outside CI
 .PHONY: trim-im2

@@ -27,13 +27,26 @@ Clon LOBN LON 10p
 Cifp IFP 0 1p
 Cifn IFN 0 1p
 
-.tran 50p 1.2u 0 50p
+* Nodes of the figures only
+.save i(VDD) v(IFP) v(IFN) v(RFP) v(RFN) v(xdut.EP) v(xdut.EN) v(xdut.xgm.SP) v(xdut.xgm.SN) v(xdut.VBN) v(xdut.VGCM)
+.save v(xdut.xbias.NPS) v(xdut.xbias.NGS) v(xdut.xbias.NLS) v(xdut.xreplica.TAP) v(xdut.xlo.SINK)
+
+* Integrate with the trapezoidal rule at trtol 10, which needs about a third
+* fewer time points than gear. A mismatch sample's offset then moves by up to
+* 0.08 mV, less than gear's own error against trtol 1, and m1_vds_min_v can
+* read up to 4 mV higher.
+.option method=trap trtol=10
+
+* Stop 0.95 us after the reference arrives. VBQ and the quad bases settle with a
+* time constant near 50 ns, which leaves the figures within 0.02% and 1.2 mV of
+* their final values.
+.tran 50p {0.95u + iref_delay_ns*1n} 0 50p
 
 .control
 run
 
 * Settled window of 100 LO periods
-let t_end = 1.2u
+let t_end = vecmax(time)
 let t_start = t_end - 100/868e6
 meas tran idd_avg avg i(VDD) from=$&t_start to=$&t_end
 let offset = v(IFP) - v(IFN)

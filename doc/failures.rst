@@ -113,3 +113,28 @@ Planted fault's build failed when both faults were drawn at once
 ----------------------------------------------------------------
 
 A CI run failed with the fault ``trim_bits_exchanged`` reported as a failed build, not a catch. signoff builds the two faults of the core side by side, and both copies of ``layout/core.py`` loaded the kit's PCell library at once. That library writes a preprocessed module under a fixed name in the temporary folder and deletes it after loading, so one drawing deleted the other's file and stopped with ``FileNotFoundError``. The earlier CI runs had passed by timing alone. The layout script now gives the library a temporary folder of its own for each run, and the drawn GDS is unchanged (compared with KLayout's LayoutDiff).
+
+Model's IM2 lost in the solver's current tolerance
+--------------------------------------------------
+
+The first model runs read a differential IM2 of 5 to 37 µV at 3 MHz on one instance with a 1% load mismatch, where the balancing-factor relation gives 1.19 µV, and the reading changed with every change of tolerance or step. Two causes were found. The truncation-error control cut the 25 ps step near the switching edges, so the grid was no longer uniform and the exact bins caught the edges' spectrum. With a fixed 10 ps step (and trtol 1000 so that the step is never cut) the grid stays uniform. Even then the 2 mA tail current left errors of 0.2 to 0.4 µV, since the outputs sit 0.7 V from ground and the solver's current tolerance scales with the 1 mA through each load. The model's second-order runs now leave the tail current out, which only shifts the DC level in the model, and read 1.189 µV at 10 ps and at 5 ps, with 0.001 µV on the symmetric instance. The bench checks the number of time points of every run.
+
+Tcl takes nan for a number
+--------------------------
+
+The first session reader of the model bench accepted ``nan`` and ``inf`` as numbers, because ``string is double`` takes both. Its test with a garbled line caught it. The reader now accepts finite decimal numbers only.
+
+ngspice altermod set only the first parameter
+---------------------------------------------
+
+``altermod`` with several parameters on one line set only the first and left the rest unchanged without a message, so the first corner run of the model kept the typical load and LO amplitude. The model bench now alters one parameter a line.
+
+Trim chosen at tt does not hold its improvement at fast_hot
+-----------------------------------------------------------
+
+The model's 5th-percentile differential IIP2 improves by 30.9 dB with the code chosen and held at tt, but by only 9.25 dB at fast_hot with the same codes (model bench, ``signoff sim signoff/mixer.toml model --corner fast_hot``, extracted core). The switches' VBE offsets are set by the devices' saturation-current ratios, so they grow with absolute temperature (1.33 mV sigma at 27 °C, 1.77 mV at 125 °C), while the LO amplitude at the bases falls from 0.40 to 0.36 V. The duty-cycle imbalance that the code cancelled at tt is about 1.5 times larger at fast_hot, and the trim's resistor ratio does not move with it. An LO amplitude that rises with absolute temperature would keep the imbalance constant, but it needs a bias of its own for the LO buffer, which has not been designed. The project's own stretch row and goal on the improvement at every corner stay unmet.
+
+Model's trim vector 8° off the transistors'
+-------------------------------------------
+
+At tt the model's half span of the trim reads 1.395 µV at -167.1° and the paired two-tone deck on the transistors 1.129 µV at -159.1° (model bench, extracted core), 1.84 dB and 8.0° apart. The model attributes the whole single-ended IM2 at the outputs to the transconductor's common-mode current, which passes through the loads and so through the trim, and takes its phase from that IM2. The transistors' trim reaches only about 82% of the single-ended IM2, at a phase 7° from it, so about a fifth of it (about 25 µV near -13°) comes from a mechanism that the load trim does not scale, such as the output-side nonlinearity of the quad or the loads. That mechanism has not been identified or modelled, and the phase row stays unmet.

@@ -171,10 +171,6 @@ proc model::lowest {values rank} {
     return [lindex [lsort -real $values] [expr {$rank - 1}]]
 }
 
-proc model::wrap_degrees {value} {
-    return [expr {$value - 360.0 * round($value / 360.0)}]
-}
-
 # Draw seeded standard normal numbers (Box-Muller on a fixed generator)
 proc model::normals {count seed} {
     expr {srand($seed)}
@@ -831,7 +827,6 @@ proc model::main {} {
         model_span_uv $span \
         model_span_deg $span_deg \
         trim_vector_error_db [expr {abs(20.0 * log10($span / $transistor_span))}] \
-        trim_vector_error_deg [expr {abs([wrap_degrees [expr {$span_deg - $transistor_span_deg}]])}] \
         gm_ms [expr {1e3 * [dict get $corner_values gm]}] \
         alpha2_per_v [dict get $corner_values alpha2] \
         alpha3_per_v2 [dict get $corner_values alpha3] \
