@@ -180,11 +180,11 @@ The conditions are those of the corners above, with the LO at 0 dBm, the trim at
      - dBm
      - extracted core, CI run at fast_hot (min), LO sweep at 0 dBm (typ)
    * - Differential IIP2 after trim, 5th percentile of 200 samples
-     - 
-     - 
-     - 
+     - +89.4
+     - +115.2
+     -
      - dBm
-     - figures of the model: see the model section
+     - model, whole signoff run of the working tree at fast_hot (min) and tt (typ), see the model section
    * - Peak npn13G2 collector-emitter voltage, two tones at -20 dBm each
      -
      - 1.136
@@ -229,10 +229,10 @@ The conditions are those of the corners above, with the LO at 0 dBm, the trim at
      - extracted core, CI run at fast_hot
    * - Conversion gain of the model against the transistors
      -
-     -
-     -
+     - 0.016
+     - 0.016
      - dB
-     - figures of the model: see the model section
+     - model against the extracted core, whole signoff run of the working tree at tt, see the model section
 
 The noise figure misses the specification's stretch row of 12 dB. The degeneration resistor and the two tail sinks, whose noise reaches the output differentially, give two thirds of the output noise at tt (Design failures, section Noise figure over the stretch row, schematic).
 
@@ -364,4 +364,50 @@ Every figure above names one of these runs. The datasheet runs are made by ``mak
 Model
 -----
 
-This section gives the figures of the model bench.
+The Verilog-A model (``model/mixer_model.va``) gives the differential IIP2 after trim over mismatch, which the transistor benches cannot resolve in CI. The model bench measures every model parameter on the transistor blocks at the corner, chooses each of 200 seeded samples' codes at tt and holds them at the corner (Behavioural model). The figures below come from ``signoff run signoff/mixer.toml`` of the working tree on 2026-12-24, with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - Unit
+   * - Differential IIP2 after trim, 5th percentile of 200 samples
+     - +115.2
+     - +97.3
+     - +89.4
+     - dBm
+   * - Differential IIP2 with every code at 32, 5th percentile
+     - +84.3
+     - +88.9
+     - +80.1
+     - dBm
+   * - Conversion gain of the model, two tones at -20 dBm
+     - 11.52
+     - 12.38
+     - 10.40
+     - dB
+   * - Conversion gain of the transistors, the same tones
+     - 11.54
+     - 12.37
+     - 10.40
+     - dB
+   * - Half span of the trim in differential IM2, model
+     - 1.395
+     - 1.222
+     - 1.321
+     - µV
+   * - Half span of the trim in differential IM2, transistors
+     - 1.129
+     - 1.153
+     - 1.002
+     - µV
+
+The specification's IIP2 limit of +55 dBm holds with every code at 32, so you need not trim for it under the kit's mismatch set. The trim adds 30.9 dB to the 5th percentile at tt, where the code is chosen, but only 8.4 dB at slow_cold and 9.3 dB at fast_hot, because the switches' VBE offsets scale with absolute temperature while the trim's resistor ratio does not. Note also that every natural IM2 mechanism in the model lies on the trim's line, while the seeded transistor samples show their natural IM2 about 20° off it, so the trimmed figures of the model are optimistic. The model's half span of the trim lies 1.8 dB above the transistors' at tt and 2.4 dB above at fast_hot.
+
+.. image:: datasheet_iip2.png
+   :alt: Differential IIP2 of the model's 200 samples at code 32 and after trim, with the transistor samples marked
+
+The figure shows the differential IIP2 of the model's 200 samples at tt, at code 32 and at the chosen codes, with the 12 seeded transistor samples at code 32 marked (schematic, fine two-tone deck, Differential IM2 records, section Trim vector and seeded samples).

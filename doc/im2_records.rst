@@ -312,4 +312,30 @@ Once the core was drawn, every bench simulates it from its extraction (``doc/lay
 
 The layout as drawn adds 0.32 µV at tt (a differential IIP2 of +91 dBm), close to the trim's line, and the trim's half span on the extracted core is 1.09 µV at 16°. The first drawing showed how much the routing matters: unequal coupling of a few femtofarads between the emitter and base tracks gave fifty times the trim's reach (see the design failures).
 
-The trim reach row in CI uses its own deck (``benches/trim_span.sp``), which runs codes 0 and 63 with the drive upright at reltol 1e-5, abstol 1e-13 and vntol 1e-8 and prints half the change of the differential IM2. The odd-order part hardly moves with the load code, so it falls out of the difference and no inverted run is needed. Each run takes about 8 minutes on the extracted core against 15 at reltol 1e-6. On the extracted core at tt, half the change from code 0 to code 32 read 0.596 µV at reltol 1e-5 and 0.592 µV at reltol 1e-6. The records above this section and the trim sweep stay at reltol 1e-6 with the inverted run.
+The trim reach row in CI takes the trim's half span from the paired deck (``benches/twotone_pair.sp``), which holds two copies of the whole mixer in one netlist, one at code 0 and one at code 63, with the drive upright. Both copies take the same time steps, so the numerical error of the differential IM2 is common to them and drops out of the difference, and the model bench runs it at the configuration's reltol of 1e-4. An earlier deck ran the two codes one after another at reltol 1e-5, each with its own time steps. The table compares them on the extracted core without mismatch, from scratch runs through ``signoff sim`` on 2026-12-24. With both copies at code 32 the paired deck reads 0.0000 µV at reltol 1e-4.
+
+.. list-table:: Half span of the trim, code 63 less code 0, halved
+   :header-rows: 1
+
+   * - Deck
+     - tt
+     - slow_cold
+     - fast_hot
+   * - paired, reltol 1e-4
+     - 1.129 µV at -159.1°
+     - 1.153 µV at -163.7°
+     - 1.002 µV at -163.8°
+   * - paired, reltol 1e-5
+     - 1.131 µV at -163.2°
+     - 1.141 µV at -162.5°
+     - 0.989 µV at -165.4°
+   * - paired, reltol 1e-6
+     - 1.127 µV at -163.4°
+     - not run
+     - 0.998 µV at -164.6°
+   * - one code after the other, reltol 1e-5
+     - 1.179 µV at -163.2°
+     - 1.169 µV at -160.4°
+     - 1.453 µV at -153.0°
+
+The paired deck at reltol 1e-4 gives the magnitude within 1.3% of reltol 1e-5 and 1e-6, but its phase lies up to 4° off at tt, so the CI row on the model's trim vector judges the magnitude only and the phase is compared by ``make model-compare`` at reltol 1e-5. The earlier deck read 47% high at fast_hot, where the two runs' separate errors did not cancel.

@@ -59,3 +59,59 @@ Model bench
 The bench runs the block simulations of the corner and of tt side by side, then one ngspice session with 200 sample instances and three nominal instances (codes 32, 0 and 63). The session first runs at tt with every sample at code 32. It measures each sample's differential IM2 phasor at 3 MHz and the trim's IM2 vector from the nominal instances at codes 0 and 63, and chooses for each sample the code whose trim value lies nearest the one that cancels the IM2 along the trim's line. It then alters the model to the corner's parameters and the corner's sigmas, holds each sample's code and runs again, and finally runs with every code at 32. The time step is fixed at 10 ps, and the bench stops if ngspice took any other step, since only a uniform grid keeps the exact bins free of error. The second-order figures run with the tail current left out, which only shifts the DC level, because at a 0.7 V output level the current tolerance of the solver leaves an error of the same order as the IM2.
 
 The bench prints the 5th percentile (the 11th lowest of 200) of the differential IIP2 after trim, the same with every code held at 32, the improvement between the two, the model's gain against the transistors' gain at -20 dBm per tone, the measured sigmas and parameters, and writes the samples to ``model_samples.csv`` in its run folder.
+
+Figures
+-------
+
+The table gives the model bench's figures from ``signoff run signoff/mixer.toml`` of the working tree on 2026-12-24, with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - IIP2 after trim, 5th percentile (11th lowest of 200)
+     - +115.2 dBm
+     - +97.3 dBm
+     - +89.4 dBm
+   * - IIP2 with every code at 32, 5th percentile
+     - +84.3 dBm
+     - +88.9 dBm
+     - +80.1 dBm
+   * - Improvement by the trim
+     - 30.9 dB
+     - 8.4 dB
+     - 9.3 dB
+   * - Gain of the model, and of the transistors at -20 dBm per tone
+     - 11.52, 11.54 dB
+     - 12.38, 12.37 dB
+     - 10.40, 10.40 dB
+   * - Single-ended IIP2 of the model, and of the transistors
+     - +34.3, +34.4 dBm
+     - +36.3, +36.3 dBm
+     - +33.6, +33.8 dBm
+   * - :math:`g_m`, :math:`\alpha_3'`, :math:`\alpha_2'`
+     - 8.54 mS, -1.77 /V², 0.038 /V
+     - 8.62 mS, -1.47 /V², 0.031 /V
+     - 8.25 mS, -2.00 /V², 0.041 /V
+   * - :math:`\varphi_2`, :math:`A_{LO}`, :math:`R_L`
+     - 14.4°, 0.400 V, 701 Ω
+     - 16.7°, 0.433 V, 763 Ω
+     - 15.1°, 0.356 V, 644 Ω
+   * - :math:`\sigma(\Delta V)`, :math:`\sigma(\Delta R)`, :math:`\sigma(\Delta g_m)`
+     - 1.33 mV, 0.075%, 0.013%
+     - 1.04 mV, 0.075%, 0.014%
+     - 1.77 mV, 0.075%, 0.011%
+
+The specification's limit of +55 dBm holds at every corner even with every code at 32. The improvement holds only at tt, where the code is chosen. The switches' VBE offsets follow the saturation-current ratios of the quad devices and so scale with absolute temperature, and the LO amplitude moves with the corner, while the trim's resistor ratio stays fixed, so the code chosen at tt over-corrects at slow_cold and under-corrects at fast_hot. The project's own row on the improvement at tt is met, and the stretch row and goal at every corner are listed as unmet.
+
+Comparison with the transistors
+-------------------------------
+
+The CI row ``trim_vector_magnitude`` compares the model's half span of the trim (codes 0 and 63, no mismatch) with the transistors' from the paired deck in the same bench run, at the configuration's reltol of 1e-4. It reads 1.84 dB at tt, 0.50 dB at slow_cold and 2.40 dB at fast_hot, so it misses at fast_hot. The phase needs the paired deck at reltol 1e-5 and is compared by ``make model-compare`` (see the differential IM2 records for the deck's accuracy).
+
+The model passes the whole single-ended IM2 at the outputs through the loads, since it takes :math:`\alpha_2'` from the single-ended IIP2, while the transistors' trim reaches about 82% of it at tt. So the model's half span is too large, more so at fast_hot, and the part of the single-ended IM2 that the trim does not scale has not been identified.
+
+The model's median IIP2 with every code at 32 at tt is +94.2 dBm against +91.5 dBm for the 12 seeded transistor samples (schematic, fine two-tone deck), and its 5th to 95th percentile spans +84.3 to +113.2 dBm against +80.2 to +108.5 dBm for the transistor samples. The model's trimmed median of about +120 dBm is not confirmed by the transistors, whose best codes project to a median near +101 dBm, because every natural IM2 mechanism in the model lies on the trim's line while the transistor samples' natural IM2 lies about 20° off it (the budget by device parameter in the differential IM2 records shows that the quad's own mechanisms, which the model leaves out, nearly cancel with eight instances but do not vanish). A sample-by-sample comparison from each seed's offsets has not been run.

@@ -15,7 +15,7 @@ The replica sets the quad's base level to VBE plus 0.46 times the collector leve
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone on 2026-12-24, at the locked corners tt (27 °C, 2.5 V), slow_cold (ss, -40 °C, 2.375 V) and fast_hot (ff, 125 °C, 2.625 V). Every bench simulates the switching core from its extracted layout (capacitance only, see `doc/layout.rst`) and the other blocks from their schematics. The model is not built yet. `doc/layout.rst` gives the schematic figure beside the extracted one for each row that the specification judges on the extracted core.
+The figures below come from one `signoff run signoff/mixer.toml` of the working tree on 2026-12-24, made before the CI run on a clean clone, at the locked corners tt (27 °C, 2.5 V), slow_cold (ss, -40 °C, 2.375 V) and fast_hot (ff, 125 °C, 2.625 V). Every bench simulates the switching core from its extracted layout (capacitance only, see `doc/layout.rst`) and the other blocks from their schematics. signoff's table labels these rows "on the schematic", although each run's netlist holds the extracted core. The model rows come from the Verilog-A model (`doc/model.rst`), whose parameters the model bench measures on the same netlists at the same corner. `doc/layout.rst` gives the schematic figure beside the extracted one for each row that the specification judges on the extracted core, and `doc/datasheet.rst` is the datasheet.
 
 ![Drawn switching core](doc/mixer_core.png)
 
@@ -26,26 +26,44 @@ The figures below come from one run of `.ci/run` on a clean clone on 2026-12-24,
 | Single-ended IIP2, no mismatch | at least +18 dBm | +33.8 dBm | fast_hot | extracted core |
 | IIP3 | at least -5 dBm | +6.5 dBm | tt | extracted core |
 | Peak npn13G2 VCE, -20 dBm per tone | at most 1.3 V | 1.213 V | fast_hot | extracted core |
-| Trim step | at most 0.05% | 0.0440% | tt | extracted core (also 0.0440% in the core's own configuration) |
+| Trim step | at most 0.05% | 0.0440% | tt | extracted core (also in the core's own configuration) |
 | Trim range up and down | at least ±1% | +1.274%, -1.150% | slow_cold | extracted core |
 | Supply current | at most 8 mA | 4.67 mA | tt | extracted core |
-| IIP2 after trim, 5th percentile of 200 samples | at least +55 dBm | not measured | | model, not built yet |
-| Model gain against the transistors | within 1 dB | not measured | | model, not built yet |
-| Output offset sigma before trim (stretch) | at most 5 mV | 2.16 mV | tt, 30 samples | extracted core |
+| IIP2 after trim, 5th percentile of 200 samples, code chosen at tt and held | at least +55 dBm | +89.4 dBm | fast_hot | model |
+| Model gain against the transistors | within 1 dB | 0.016 dB | tt | model against extracted core |
+| Output offset sigma before trim (stretch) | at most 5 mV | 2.13 mV | tt, 30 samples | extracted core |
 | DSB noise figure, an estimate from .noise (stretch) | at most 12 dB | 17.5 dB, missed | fast_hot | extracted core |
 
-The project adds rows of its own on the headroom of the sg13_lv devices, on the trim step at both ends of the temperature range, and on the trim's reach.
+The project adds rows of its own on the headroom of the sg13_lv devices, on the trim step at both ends of the temperature range, on the trim's reach and improvement, and on the model's trim vector.
 
 | Own row | Limit | Worst | Where |
 |---|---|---|---|
-| Largest sg13_lv terminal-pair voltage, supply ramped from 0 V, LO at -3 and +3 dBm, -40 and 125 °C | at most 1.32 V | 1.038 V | fast_hot, +3 dBm, -40 °C |
+| Largest sg13_lv terminal-pair voltage, supply ramped from 0 V, LO at -3 and +3 dBm, -40 and 125 °C | at most 1.32 V | 1.037 V | fast_hot, +3 dBm, -40 °C |
 | The same with IREF absent | at most 1.32 V | 1.204 V | fast_hot, -40 °C |
-| The same with IREF 300 ns after the supply | at most 1.32 V | 1.205 V | fast_hot, -40 °C |
+| The same with IREF 300 ns after the supply | at most 1.32 V | 1.204 V | fast_hot, -40 °C |
 | The same with -20 dBm per tone | at most 1.32 V | 1.024 V | fast_hot |
 | Trim step at -40 and 125 °C | at most 0.05% | 0.0447% | fast_hot, -40 °C |
-| Trim reach: half the change of the differential IM2 from code 0 to code 63, no mismatch (`benches/trim_span.sp`) | at least 0.6 µV | 1.169 µV | slow_cold |
+| Trim reach: half the change of the differential IM2 from code 0 to code 63, no mismatch, transistors (`benches/twotone_pair.sp`) | at least 0.6 µV | 1.002 µV | fast_hot |
+| Model's half span of the trim against the transistors' | within 2 dB | 2.40 dB, missed | fast_hot |
+| Improvement of the 5th-percentile IIP2 by the trim, model, code chosen and held at tt | at least 10 dB | 30.9 dB | tt |
+| The same with the code held at every corner (stretch row and goal) | at least 10 dB | 8.37 dB, missed | slow_cold |
 
-The trim reach limit is twice the sigma of the quad's share of the natural differential IM2 at tt (0.30 µV), so that the trim's half span covers about 95% of samples. The trim span deck runs both codes with the drive upright at reltol 1e-5. Its floor on the symmetric circuit was not measured. On the extracted core at tt it read within 0.004 µV of reltol 1e-6 for the change from code 0 to 32.
+The trim reach limit is twice the sigma of the quad's share of the natural differential IM2 at tt (0.30 µV), so that the trim's half span covers about 95% of samples. The paired deck holds two copies of the mixer at codes 0 and 63 in one netlist, so their numerical errors cancel in the difference (`doc/im2_records.rst`).
+
+### The model
+
+The model (`model/mixer_model.va`, `make model`) holds the transconductor, a tanh switch per pair with its own VBE offset, both loads with their mismatch and the trim table, and the common-mode path of the second-order current. The model bench (`model/bench.tcl`) measures every parameter on the transistor blocks at the corner and at tt, draws 200 seeded samples from the measured sigmas, chooses each sample's code at tt and holds it at the corner, all in one ngspice session.
+
+| Model figure (model bench, run above) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| IIP2 after trim, 5th percentile | +115.2 dBm | +97.3 dBm | +89.4 dBm |
+| IIP2 with every code at 32, 5th percentile | +84.3 dBm | +88.9 dBm | +80.1 dBm |
+| Improvement by the trim | 30.9 dB | 8.4 dB | 9.3 dB |
+| Model gain, transistor gain (-20 dBm per tone) | 11.52, 11.54 dB | 12.38, 12.37 dB | 10.40, 10.40 dB |
+| Half span of the trim, model and transistors | 1.395, 1.129 µV | 1.222, 1.153 µV | 1.321, 1.002 µV |
+| Sigma of a pair's VBE offset, of the load ratio, of the transconductance ratio | 1.33 mV, 0.075%, 0.013% | 1.04 mV, 0.075%, 0.014% | 1.77 mV, 0.075%, 0.011% |
+
+Note that the specification's limit holds without the trim (+80.1 dBm at worst with every code at 32). Two findings limit what the model says about the trim. The code chosen at tt loses most of its effect at the other corners, because the switches' VBE offsets scale with absolute temperature while the trim's resistor ratio does not. And every natural IM2 mechanism in the model lies on the trim's line, while the transistor samples show their natural IM2 about 20° off it, so the model's trimmed figure at tt is optimistic. Both are in `signoff/pending` and `doc/failures.rst`, and `make model-compare` records the comparison with the transistors (`doc/model.rst`).
 
 ### Differential IM2 and the trim
 
@@ -63,6 +81,10 @@ The trim cancels only the part of the natural IM2 that lies on its own line. Wit
 
 Rows that miss, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
+### No logic
+
+The mixer holds no logic. Its six trim pins are static levels that you set once at test, and nothing in the mixer is clocked, sequenced or reset. It therefore has no logic bench, no reset test and no OpenROAD flow.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -77,9 +99,9 @@ Rows that miss, and parts not built yet, are listed in `signoff/pending`, which 
 
 ## Getting started
 
-You need the tools of this machine: ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, Tcl 8.6, GNU make, a Python with KLayout's module (`$PYTHON_EXE`), and `signoff`, the sign-off command, which the project needs and does not contain. signoff also brings the extraction (Magic) and the comparison (netgen). Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+You need the tools of this machine: ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, Tcl 8.6, GNU make, OpenVAF (`openvaf`, which compiles the model), a Python with KLayout's module (`$PYTHON_EXE`), and `signoff`, the sign-off command, which the project needs and does not contain. signoff also brings the extraction (Magic) and the comparison (netgen). `make datasheet` also installs matplotlib from PyPI into a virtual environment under `build/`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Draw the switching core, extract it and prepare the netlist that the benches simulate:
+Compile the model, draw the switching core, extract it and prepare the netlist that the benches simulate:
 
     make all
 
@@ -96,7 +118,7 @@ Run the tests of the measurement scripts and then `signoff run` on every configu
 
     make test
 
-Two longer sweeps run outside CI and write their tables under `build/`. `make trim-im2` records the trim vector at every corner and searches the best code of seeded mismatch samples at tt on the fine deck (`SAMPLES=N` sets their number, about an hour for 12 on 8 cores). `make crossings` runs the trim, gain and idle benches at the crossings of the supply, temperature and process ranges.
+Three longer sweeps run outside CI and write their tables under `build/`. `make model-compare` runs the paired deck at reltol 1e-5 and the model bench at every corner and writes the comparison of the model with the transistors to `build/model_compare/report.md` (about an hour on 8 cores). `make datasheet` runs the datasheet's sweeps and draws its curves into `doc/`. `make trim-im2` records the trim vector at every corner and searches the best code of seeded mismatch samples at tt on the fine deck (`SAMPLES=N` sets their number, about an hour for 12 on 8 cores). `make crossings` runs the trim, gain and idle benches at the crossings of the supply, temperature and process ranges.
 
 `.ci/run` installs the packages it needs, runs `make test`, and prints the time of each bench and of the whole run.
 
@@ -106,8 +128,9 @@ Two longer sweeps run outside CI and write their tables under `build/`. `make tr
 |---|---|
 | cells/ | one subcircuit a block, and mixer.spice, the top level that wires them |
 | benches/ | the ngspice decks and tones.tcl, the tone measurement |
+| model/ | mixer_model.va (the Verilog-A model) and bench.tcl (the model bench) |
 | signoff/ | mixer.limits.toml and mixer_core.limits.toml (the locked copies), mixer.toml (the whole mixer), mixer_core.toml (the drawn core), pending |
 | sweeps/ | the configurations and scripts of the sweeps outside CI |
 | layout/ | core.py (draws the core), lump_units.py (prepares its extraction for the benches), rules.py (LU.b and wide-metal spacing), plot.py |
 | tests/ | tests of the measurement, sweep and layout scripts, and the planted faults under tests/faults/ |
-| doc/ | layout.rst (the drawn core), design_review.rst, failures.rst, im2_records.rst (the differential IM2 records) and crossings.rst |
+| doc/ | datasheet.rst and its plots, model.rst, layout.rst (the drawn core), design_review.rst, failures.rst, im2_records.rst (the differential IM2 records) and crossings.rst |
