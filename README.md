@@ -48,11 +48,11 @@ The project adds rows of its own on the headroom of the sg13_lv devices, on the 
 | Improvement of the 5th-percentile IIP2 by the trim, model, code chosen and held at tt | at least 10 dB | 30.9 dB | tt |
 | The same with the code held at every corner (stretch row and goal) | at least 10 dB | 8.37 dB, missed | slow_cold |
 
-The trim reach limit is twice the sigma of the quad's share of the natural differential IM2 at tt (0.30 µV), so that the trim's half span covers about 95% of samples. The paired deck holds two copies of the mixer at codes 0 and 63 in one netlist, so their numerical errors cancel in the difference (`doc/im2_records.rst`).
+The trim reach limit is twice the sigma of the quad's share of the natural differential IM2 at tt (0.30 µV), so that the trim's half span covers about 95% of samples. The paired deck holds two copies of the mixer at codes 0 and 63 in one netlist, so their numerical errors cancel in the difference. With both copies at code 32 it reads 0.0000 µV, and its magnitude lies within 1.3% of the same deck at reltol 1e-5 and 1e-6 (`doc/im2_records.rst`).
 
 ### The model
 
-The model (`model/mixer_model.va`, `make model`) holds the transconductor, a tanh switch per pair with its own VBE offset, both loads with their mismatch and the trim table, and the common-mode path of the second-order current. The model bench (`model/bench.tcl`) measures every parameter on the transistor blocks at the corner and at tt, draws 200 seeded samples from the measured sigmas, chooses each sample's code at tt and holds it at the corner, all in one ngspice session.
+The model (`model/mixer_model.va`, `make model`) holds the transconductor, a tanh switch per pair with its own VBE offset, both loads with their mismatch and the trim table, and the common-mode path of the second-order current. The model's IIP2 figures come from the differential IM2 at 3 MHz of each instance, on a fixed 10 ps grid, where one symmetric instance reads 0.001 µV. The model bench (`model/bench.tcl`) measures every parameter on the transistor blocks at the corner and at tt, draws 200 seeded samples from the measured sigmas, chooses each sample's code at tt and holds it at the corner, all in one ngspice session.
 
 | Model figure (model bench, run above) | tt | slow_cold | fast_hot |
 |---|---|---|---|
