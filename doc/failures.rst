@@ -37,6 +37,14 @@ Noise figure over the stretch row
 
 The .noise estimate of the double-sideband noise figure is 16.34 dB at tt and 17.52 dB at fast_hot, against the 12 dB stretch row, with the quad held through the LO pins. At tt the 125 Ω degeneration resistor gives 38% of the output noise, the two tail sinks 29% and M1 and M2 20%. Each tail sits on its own source node, with the degeneration resistor between them, so its noise current reaches the output differentially. The 50 Ω on-chip termination alone costs 3 dB. No fix is made yet. A lower-noise tail would need more headroom than the 0.33 V that the sink has at tt.
 
+Three attempts were simulated on the schematic at tt with ``signoff sim --schematic`` on 2026-12-24 (noise, gain and twotone benches, the other blocks unchanged), none of them adopted:
+
+1. Degeneration halved to 62 Ω: 14.17 dB, with the gain at 14.2 dB, IIP3 at +3.6 dBm (against +6.8 dBm), single-ended IIP2 at +31.2 dBm and peak VCE at 1.172 V.
+2. Tail sinks at half width (240/1 µm): 16.40 dB, because the sinks are mirrored from VBN and so carry half the current, which drops the gain to 9.4 dB. A sink of the same current at a higher overdrive would need more than the 0.33 V of headroom that the sink has.
+3. Degeneration at 31 Ω: 12.54 dB, still above 12 dB, with the gain at 16.4 dB, IIP3 at +0.8 dBm and peak VCE already 1.214 V at tt.
+
+The estimate approaches 12 dB only as the degeneration goes, which costs the IIP3 and the VCE margin that the architecture budgets, and the on-chip 50 Ω termination and the tail sinks keep it above 12 dB even then. The stretch row stays missed.
+
 Trim deck loaded its own copy of the core
 -----------------------------------------
 

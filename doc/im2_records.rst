@@ -312,7 +312,7 @@ Once the core was drawn, every bench simulates it from its extraction (``doc/lay
 
 The layout as drawn adds 0.32 µV at tt (a differential IIP2 of +91 dBm), close to the trim's line, and the trim's half span on the extracted core is 1.09 µV at 16°. The first drawing showed how much the routing matters: unequal coupling of a few femtofarads between the emitter and base tracks gave fifty times the trim's reach (see the design failures).
 
-The trim reach row in CI takes the trim's half span from the paired deck (``benches/twotone_pair.sp``), which holds two copies of the whole mixer in one netlist, one at code 0 and one at code 63, with the drive upright. Both copies take the same time steps, so the numerical error of the differential IM2 is common to them and drops out of the difference, and the model bench runs it at the configuration's reltol of 1e-4. An earlier deck ran the two codes one after another at reltol 1e-5, each with its own time steps. The table compares them on the extracted core without mismatch, from scratch runs through ``signoff sim`` on 2026-12-24. With both copies at code 32 the paired deck reads 0.0000 µV at reltol 1e-4.
+The trim reach row in CI takes the trim's half span from the paired deck (``benches/twotone_pair.sp``), which holds two copies of the whole mixer in one netlist, one at code 0 and one at code 63, with the drive upright. Both copies take the same time steps, so the numerical error of the differential IM2 is common to them and drops out of the difference, and the model bench runs it at the configuration's reltol of 1e-4. An earlier deck ran the two codes one after another at reltol 1e-5, each with its own time steps. The table compares them on the extracted core without mismatch, from scratch runs through ``signoff sim`` on 2026-12-24. With both copies at code 32 the paired deck reads zero at reltol 1e-4, but only because the two copies are then identical to within 1e-10 V, so that reading is no floor. The error at reltol 1e-4 is read from variants of the deck instead: a 20 ps step limit read 1.094 µV at -162.7°, the copies swapped read 1.082 µV at -161.8°, and the runs from code 0 to 32 and from 32 to 63 add to 1.102 µV at -161.5°, all at tt, so the error is 0.03 to 0.09 µV and up to 4.3°.
 
 .. list-table:: Half span of the trim, code 63 less code 0, halved
    :header-rows: 1
@@ -338,4 +338,4 @@ The trim reach row in CI takes the trim's half span from the paired deck (``benc
      - 1.169 µV at -160.4°
      - 1.453 µV at -153.0°
 
-The paired deck at reltol 1e-4 gives the magnitude within 1.3% of reltol 1e-5 and 1e-6, but its phase lies up to 4° off at tt, so the CI row on the model's trim vector judges the magnitude only and the phase is compared by ``make model-compare`` at reltol 1e-5. The earlier deck read 47% high at fast_hot, where the two runs' separate errors did not cancel.
+The paired deck at reltol 1e-4 gives the magnitude within 1.3% of reltol 1e-5 and 1e-6 as committed, and within 4% in its variants, but its phase lies up to 4° off at tt, so the CI row on the model's trim vector judges the magnitude only and the phase is compared by ``make model-compare`` at reltol 1e-5. The earlier deck read 47% high at fast_hot, where the two runs' separate errors did not cancel.

@@ -48,7 +48,7 @@ The project adds rows of its own on the headroom of the sg13_lv devices, on the 
 | Improvement of the 5th-percentile IIP2 by the trim, model, code chosen and held at tt | at least 10 dB | 30.9 dB | tt |
 | The same with the code held at every corner (stretch row and goal) | at least 10 dB | 8.37 dB, missed | slow_cold |
 
-The trim reach limit is twice the sigma of the quad's share of the natural differential IM2 at tt (0.30 µV), so that the trim's half span covers about 95% of samples. The paired deck holds two copies of the mixer at codes 0 and 63 in one netlist, so their numerical errors cancel in the difference. With both copies at code 32 it reads 0.0000 µV, and its magnitude lies within 1.3% of the same deck at reltol 1e-5 and 1e-6 (`doc/im2_records.rst`).
+The trim reach limit is twice the sigma of the quad's share of the natural differential IM2 at tt (0.30 µV), so that the trim's half span covers about 95% of samples. The paired deck holds two copies of the mixer at codes 0 and 63 in one netlist, so their numerical errors cancel in the difference. With both copies at code 32 it reads zero, but only because the two copies are then identical, so that reading bounds nothing. Its error at reltol 1e-4 is read instead from variants of the deck (step limit, copies swapped) and from codes 0 to 32 plus 32 to 63 against 0 to 63: 0.03 to 0.09 µV and up to 4.3°, against 1.127 µV at reltol 1e-6 at tt (`doc/im2_records.rst`).
 
 ### The model
 
