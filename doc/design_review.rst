@@ -71,7 +71,7 @@ The plan was reviewed against the specification before any circuit was drawn. Ea
      - The trim cannot reach the natural imbalance. On the first circuit at tt, 16 seeded samples gave a differential IM2 of 0.5 to 16.5 µV at code 32, while the trim's half span was 1.1 to 1.2 µV.
      - high
      - A budget of the natural IM2 by device parameter showed the quad's own mechanisms at 4.0 µV for a 5% area shift of one device. Each quad device is now eight instances, which brings that figure to 0.21 µV (see the differential IM2 records).
-     - Own row ``trim_reach`` (fine deck at code 0 at every corner) and the ``make trim-im2`` record of 16 seeded samples at their best codes.
+     - Own row ``trim_reach`` (half span from the paired deck in the model bench at every corner) and the ``make trim-im2`` record of seeded samples at their best codes.
    * - 13
      - The trim acts 17° away from the natural IM2 on the first circuit, which caps its improvement near 10 dB.
      - high
@@ -105,5 +105,5 @@ The plan was reviewed against the specification before any circuit was drawn. Ea
    * - 19
      - Each fine run is two transients in series, 18 to 23 minutes under load, and five such runs would push CI past 20 minutes on 8 cores.
      - medium
-     - Partly fixed. CI keeps only ``trim_reach``, three fine runs. Each is still two transients of about 11 minutes on an idle core with eight quad instances, so a fine run that starts late sets CI's length near or above 20 minutes. The one clean-clone run so far shared the machine with the trim search and took 80 minutes, so it does not show the idle figure.
+     - Partly fixed. CI runs no fine deck. The trim reach comes from the paired deck in the model bench at reltol 1e-4, about 6 CPU minutes per corner, and the idle bench was halved. The model bench and its planted fault keep CI above 20 minutes (``ci_time`` in the pending list).
      - CI prints every bench's run time and the wall time of the whole run.

@@ -142,7 +142,7 @@ Trim chosen at tt does not hold its improvement at fast_hot
 
 The model's 5th-percentile differential IIP2 improves by 30.9 dB with the code chosen and held at tt, but by only 9.25 dB at fast_hot with the same codes (model bench, ``signoff sim signoff/mixer.toml model --corner fast_hot``, extracted core). The switches' VBE offsets are set by the devices' saturation-current ratios, so they grow with absolute temperature (1.33 mV sigma at 27 °C, 1.77 mV at 125 °C), while the LO amplitude at the bases falls from 0.40 to 0.36 V. The duty-cycle imbalance that the code cancelled at tt is about 1.5 times larger at fast_hot, and the trim's resistor ratio does not move with it. An LO amplitude that rises with absolute temperature would keep the imbalance constant, but it needs a bias of its own for the LO buffer, which has not been designed. The project's own stretch row and goal on the improvement at every corner stay unmet.
 
-Model's trim vector 8° off the transistors'
--------------------------------------------
+Model's trim vector larger than the transistors'
+------------------------------------------------
 
-At tt the model's half span of the trim reads 1.395 µV at -167.1° and the paired two-tone deck on the transistors 1.129 µV at -159.1° (model bench, extracted core), 1.84 dB and 8.0° apart. The model attributes the whole single-ended IM2 at the outputs to the transconductor's common-mode current, which passes through the loads and so through the trim, and takes its phase from that IM2. The transistors' trim reaches only about 82% of the single-ended IM2, at a phase 7° from it, so about a fifth of it (about 25 µV near -13°) comes from a mechanism that the load trim does not scale, such as the output-side nonlinearity of the quad or the loads. That mechanism has not been identified or modelled, and the phase row stays unmet.
+The model's half span of the trim lies above the transistors' by 1.84 dB at tt, 0.50 dB at slow_cold and 2.40 dB at fast_hot (model bench in ``signoff run signoff/mixer.toml``, paired deck at reltol 1e-4, extracted core), so the project's own row of 2 dB misses at fast_hot. The phase agrees within 4°, once the paired deck runs at reltol 1e-5 (``make model-compare``). The model attributes the whole single-ended IM2 at the outputs to the transconductor's common-mode current, which passes through the loads and so through the trim. The transistors' trim reaches only about 82% of the single-ended IM2 at tt and 76% at fast_hot, so the rest comes from a mechanism that the load trim does not scale, such as an output-side nonlinearity of the quad or of the loads. That mechanism has not been identified or modelled.
