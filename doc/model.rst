@@ -110,6 +110,60 @@ The specification's limit of +55 dBm holds at every corner even with every code 
 Comparison with the transistors
 -------------------------------
 
+``make model-compare`` on 2026-12-24 gave the table below (paired deck at reltol 1e-5, model bench at every corner, extracted core, no mismatch for the half span). The transistors' trimmed IIP2 is projected from each seeded sample's phasor at code 32 (differential IM2 records, schematic, fine two-tone deck) and was not simulated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors, half span
+     - Model, half span
+     - Magnitude
+     - Phase
+     - Within 2 dB and 5°
+   * - tt
+     - 1.131 µV at -163.2°
+     - 1.395 µV at -167.1°
+     - +1.82 dB
+     - -3.9°
+     - yes
+   * - slow_cold
+     - 1.141 µV at -162.5°
+     - 1.222 µV at -164.9°
+     - +0.59 dB
+     - -2.4°
+     - yes
+   * - fast_hot
+     - 0.989 µV at -165.4°
+     - 1.321 µV at -166.3°
+     - +2.51 dB
+     - -0.9°
+     - no
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seeded samples at tt
+     - Transistors (12)
+     - Model (200)
+     - Difference
+     - Within 3 dB
+   * - median IIP2 at code 32
+     - +91.5 dBm
+     - +94.2 dBm
+     - +2.6 dB
+     - yes
+   * - median IIP2 at the best code
+     - +100.5 dBm (projected)
+     - +119.7 dBm
+     - +19.3 dB
+     - no
+   * - spread at code 32 (model: 5th to 95th percentile)
+     - +80.2 to +108.5 dBm
+     - +84.3 to +113.2 dBm
+     -
+     -
+
 The CI row ``trim_vector_magnitude`` compares the model's half span of the trim (codes 0 and 63, no mismatch) with the transistors' from the paired deck in the same bench run, at the configuration's reltol of 1e-4. It reads 1.84 dB at tt, 0.50 dB at slow_cold and 2.40 dB at fast_hot, so it misses at fast_hot. The phase needs the paired deck at reltol 1e-5 and is compared by ``make model-compare`` (see the differential IM2 records for the deck's accuracy).
 
 The model passes the whole single-ended IM2 at the outputs through the loads, since it takes :math:`\alpha_2'` from the single-ended IIP2, while the transistors' trim reaches about 82% of it at tt. So the model's half span is too large, more so at fast_hot, and the part of the single-ended IM2 that the trim does not scale has not been identified.
