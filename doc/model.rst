@@ -168,6 +168,6 @@ The CI row ``trim_vector_magnitude`` compares the model's half span of the trim 
 
 The model passes the whole single-ended IM2 at the outputs through the loads, since it takes :math:`\alpha_2'` from the single-ended IIP2, while the transistors' trim reaches about 82% of it at tt. So the model's half span is too large, more so at fast_hot, and the part of the single-ended IM2 that the trim does not scale has not been identified.
 
-The model's median IIP2 with every code at 32 at tt is +94.2 dBm against +91.5 dBm for the 12 seeded transistor samples (schematic, fine two-tone deck), and its 5th to 95th percentile spans +84.3 to +113.2 dBm against +80.2 to +108.5 dBm for the transistor samples. The model's trimmed median of about +120 dBm is not confirmed by the transistors, whose best codes project to a median near +101 dBm, because every natural IM2 mechanism in the model lies on the trim's line while the transistor samples' natural IM2 lies about 20° off it (the budget by device parameter in the differential IM2 records shows that the quad's own mechanisms, which the model leaves out, nearly cancel with eight instances but do not vanish). A sample-by-sample comparison from each seed's offsets has not been run.
+The model's median IIP2 with every code at 32 at tt is +94.2 dBm against +91.5 dBm for the 12 seeded transistor samples (schematic, fine two-tone deck), and its 5th to 95th percentile spans +84.3 to +113.2 dBm against +80.2 to +108.5 dBm for the transistor samples. The model's trimmed median of about +120 dBm is not confirmed by the transistors, whose best codes project to a median of +100.5 dBm, because every natural IM2 mechanism in the model lies on the trim's line while the transistor samples' natural IM2 lies about 20° off it (the budget by device parameter in the differential IM2 records shows that the quad's own mechanisms, which the model leaves out, nearly cancel with eight instances but do not vanish). A sample-by-sample comparison from each seed's offsets has not been run.
 
 The model gives the output offset from the same equations with the tail current in (:math:`I_T` through the duty-cycle and load imbalance). The model bench does not print it, because its second-order runs leave the tail current out, and the model's offset over seeded samples has not been compared with the transistors' offset sigma.
