@@ -10,27 +10,6 @@ source [file join $here trim_im2.tcl]
 set transistor_untrimmed {108.1 88.9 89.8 80.2 95.0 82.5 87.7 108.5 93.3 86.6 97.0 96.1}
 set transistor_improvement {6.4 11.5 7.0 12.1 7.8 9.0 9.7 10.5 15.2 9.8 22.8 4.4}
 
-# Read the lines "name = value" of the given logs
-proc log_figures {paths} {
-    set values [dict create]
-    foreach path $paths {
-        if {![file readable $path]} {
-            error "$path is missing"
-        }
-        set handle [open $path r]
-        foreach line [split [read $handle] "\n"] {
-            if {[regexp {^\s*(\w+) = (\S+)\s*$} $line -> key value]} {
-                if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
-                    error "$path: '$line' is not a figure"
-                }
-                dict set values $key $value
-            }
-        }
-        close $handle
-    }
-    return $values
-}
-
 # Compare two phasors given by magnitude and degrees
 proc vector_error {model_uv model_deg transistor_uv transistor_deg} {
     if {$model_uv <= 0 || $transistor_uv <= 0} {
@@ -76,8 +55,8 @@ proc compare_main {} {
         "| Corner | Transistors, half span | Model, half span | Magnitude | Phase | Within 2 dB and 5 degrees |" \
         "|---|---|---|---|---|---|"]
     foreach corner $corners {
-        set transistor [log_figures [list $out/pair/spec/twotone_pair_fine/$corner/post.log]]
-        set model [log_figures [list $out/model/spec/model/$corner/command.log]]
+        set transistor [figures $out/pair/spec/twotone_pair_fine/$corner post.log]
+        set model [figures $out/model/spec/model/$corner command.log]
         need $transistor {half_span_uv half_span_deg} $corner
         need $model {model_span_uv model_span_deg} $corner
         lassign [vector_error [dict get $model model_span_uv] [dict get $model model_span_deg] \

@@ -15,9 +15,9 @@ proc simulate {arguments} {
 }
 
 # Read the printed figures of one run folder
-proc figures {folder} {
+proc figures {folder {logs {run.log post.log}}} {
     set values [dict create]
-    foreach name {run.log post.log} {
+    foreach name $logs {
         set path [file join $folder $name]
         if {![file readable $path]} {
             error "$path is missing"

@@ -37,12 +37,14 @@ must_fail garbled_sample {sample_column [write bad.csv "sample,iip2_trimmed_dbm\
 must_fail missing_column {sample_column $table iip2_other} "*no column iip2_other*"
 must_fail missing_table {sample_column [file join $scratch none.csv] iip2_trimmed_dbm} "*missing*"
 
-puts "logs: figures read, nan refused"
-set log [write command.log "model_span_uv = 1.3948\nnoise line\nmodel_span_deg = -167.13\n"]
-set values [log_figures [list $log]]
+puts "logs: a command log's figures read, nan refused"
+file mkdir [file join $scratch run]
+write run/command.log "model_span_uv = 1.3948\nnoise line\nmodel_span_deg = -167.13\n"
+set values [figures [file join $scratch run] command.log]
 check log_span [dict get $values model_span_uv] 1.3948 0
 check log_phase [dict get $values model_span_deg] -167.13 0
-must_fail log_nan {log_figures [list [write nan.log "model_span_uv = nan\n"]]} "*not a figure*"
-must_fail log_missing {log_figures [list [file join $scratch none.log]]} "*missing*"
+write run/bad.log "model_span_uv = nan\n"
+must_fail log_nan {figures [file join $scratch run] bad.log} "*not a figure*"
+must_fail log_missing {figures [file join $scratch run] none.log} "*missing*"
 
 finish
