@@ -319,7 +319,7 @@ Code 32 (TRIM5 high, the other pins low) balances the loads, because the array o
 
 The step per code averages 0.0385% of the balanced load at tt and lies between 0.0338% and 0.0440%, the largest between codes 62 and 63. The corners differ by at most 0.003%, so the code chosen at tt keeps its load change over process, supply and temperature.
 
-Choose the code at test, at 27 °C and 2.5 V, and hold it over supply and temperature. The code that cancels the mixer's own imbalance is the one with the smallest differential IM2 at the IF. Apply two tones (870 and 873 MHz, -20 dBm each, LO at 0 dBm and 868 MHz) and read the differential IM2 at 3 MHz. At tt each code step moves the differential IM2 by 0.0352 µV, and the whole trim moves it by 1.11 µV either side of code 32 (Differential IM2 records, section Trim vector and seeded samples, schematic). At these levels a differential IIP2 of +55 dBm is an IM2 of about 21 µV.
+Choose the code at test, at 27 °C and 2.5 V, and hold it over supply and temperature. The code that cancels the mixer's own imbalance is the one with the smallest differential IM2 at the IF. Apply two tones (870 and 873 MHz, -20 dBm each, LO at 0 dBm and 868 MHz) and read the differential IM2 at 3 MHz. At tt each code step moves the differential IM2 by 0.0352 µV, and the whole trim moves it by 1.11 µV either side of code 32 (Differential IM2 records, section Trim vector and seeded samples, schematic, fine two-tone deck, whose floor on the symmetric circuit is 0.030 µV at tt). At these levels a differential IIP2 of +55 dBm is an IM2 of about 21 µV.
 
 The IM2 phasor moves along a nearly straight line as the code changes, so its magnitude has one minimum over the codes. Start at code 32, step toward the lower reading, and keep the code at which the reading rises again on both sides. The square of the magnitude is quadratic in the code, so readings at codes 0, 32 and 63 also locate the minimum without a phase measurement, and a check of its neighbours then confirms it. In the 12 seeded transistor samples at tt, the best codes, projected from each sample's IM2 at code 32, lay between 8 and 63, so expect the search to leave the neighbourhood of code 32.
 
@@ -364,7 +364,7 @@ Every figure above names one of these runs. The datasheet runs are made by ``mak
 Model
 -----
 
-The Verilog-A model (``model/mixer_model.va``) gives the differential IIP2 after trim over mismatch, which the transistor benches cannot resolve in CI. The model bench measures every model parameter on the transistor blocks at the corner, chooses each of 200 seeded samples' codes at tt and holds them at the corner (Behavioural model). The figures below come from ``signoff run signoff/mixer.toml`` of the working tree on 2026-12-24, with the core extracted.
+The Verilog-A model (``model/mixer_model.va``) gives the differential IIP2 after trim over mismatch, which the transistor benches cannot resolve in CI. The model bench measures every model parameter on the transistor blocks at the corner, chooses each of 200 seeded samples' codes at tt and holds them at the corner (Behavioural model). The figures below come from ``signoff run signoff/mixer.toml`` of the working tree on 2026-12-24, with the core extracted. The model's IIP2 comes from each instance's differential IM2 at 3 MHz on a fixed 10 ps grid, where an instance with no mismatch at code 32 reads 0.001 µV. The transistors' half span comes from the paired two-tone deck at reltol 1e-4, whose error is 0.03 to 0.09 µV (Differential IM2 records, section Extracted core).
 
 .. list-table::
    :header-rows: 1

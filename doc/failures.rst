@@ -146,3 +146,8 @@ Model's trim vector larger than the transistors'
 ------------------------------------------------
 
 The model's half span of the trim lies above the transistors' by 1.84 dB at tt, 0.50 dB at slow_cold and 2.40 dB at fast_hot (model bench in ``signoff run signoff/mixer.toml``, paired deck at reltol 1e-4, extracted core), so the project's own row of 2 dB misses at fast_hot. The phase agrees within 4°, once the paired deck runs at reltol 1e-5 (``make model-compare``). The model attributes the whole single-ended IM2 at the outputs to the transconductor's common-mode current, which passes through the loads and so through the trim. The transistors' trim reaches only about 82% of the single-ended IM2 at tt and 76% at fast_hot, so the rest comes from a mechanism that the load trim does not scale, such as an output-side nonlinearity of the quad or of the loads. That mechanism has not been identified or modelled.
+
+Trim reach deck read 47% high at fast_hot
+-----------------------------------------
+
+The trim reach row read 1.453 µV at fast_hot from a deck that ran codes 0 and 63 one after the other at reltol 1e-5, where a deck with both codes in one netlist reads 0.989 µV at reltol 1e-5 and 0.998 µV at reltol 1e-6 (extracted core, no mismatch). Each run had its own time steps, so their numerical errors of a few tenths of a microvolt did not cancel in the difference. The row now takes the half span from the paired deck in the model bench, at about half the CPU time. The row was met either way.
