@@ -151,3 +151,13 @@ Trim reach deck read 47% high at fast_hot
 -----------------------------------------
 
 The trim reach row read 1.453 µV at fast_hot from a deck that ran codes 0 and 63 one after the other at reltol 1e-5, where a deck with both codes in one netlist reads 0.989 µV at reltol 1e-5 and 0.998 µV at reltol 1e-6 (extracted core, no mismatch). Each run had its own time steps, so their numerical errors of a few tenths of a microvolt did not cancel in the difference. The row now takes the half span from the paired deck in the model bench, at about half the CPU time. The row was met either way.
+
+Block copies took minutes to find their operating point
+-------------------------------------------------------
+
+The model bench's 40 mismatch copies of core and transconductor took 66 s at tt, most of it in a second DC analysis of the same session, and 4 min at fast_hot on an idle machine (10 min in CI). At slow_cold and fast_hot the kit's npn13G2 leaves the first Newton iterations with a NaN temperature, and ngspice falls back to gmin stepping, whose time grows faster than the netlist: 1.3 s for four quad copies, 6.5 s for ten, 4 min for forty. Node sets, more iterations, a shunt resistance and source stepping did not help. The copies now run as four decks of ten side by side, each with its own seed, in one sweep of two points that drives the quad pairs and the transconductor together; at fast_hot the four decks finish in 15 s. The sigmas changed with the new draws, from 1.77 to 1.82 mV for the pair offset at fast_hot (``signoff sim signoff/mixer.toml model --corner fast_hot``, extracted core).
+
+Planted fault caught by one set of draws only
+----------------------------------------------
+
+The planted fault ``quad_units_lumped`` lumps each quad device's eight instances into one with m=8, so they share one mismatch draw. It was caught by the row on the trim's improvement at tt, which fell from 30.9 to 8.4 dB (limit 10 dB) with the 40 copies in one deck. With the copies split into four decks the same fault gave a pair offset sigma of 3.36 mV and an improvement of 11.9 dB, and passed, so the catch had rested on one set of draws. The fault now fails the project's row ``switch_offset_sigma``: the trim's range of at least 1% covers the balance at 2.2 sigma only while a pair's VBE offset sigma stays within 2.0 mV at the typical LO amplitude, against 1.37 mV for the circuit and 3.36 mV under the fault (``signoff run signoff/mixer.toml --only faults``, whose fault run was read and whose clean-design rerun was stopped).

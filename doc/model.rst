@@ -49,14 +49,14 @@ Parameters and their sources
    * - :math:`R_L` and the trim table
      - DC sweep of the core over the 64 codes, with the quad off
    * - :math:`\sigma(\Delta V)`, :math:`\sigma(\Delta R)`, :math:`\sigma(\Delta g_m)`
-     - 40 copies of the core and of the transconductor in one DC run with the kit's mismatch sections, the pair offsets read from the collector currents of each pair with the other pair off
+     - 40 copies of the core and of the transconductor with the kit's mismatch sections, in four DC runs of ten copies side by side, each with its own seed (1000 times the header's seed plus the run's number); the pair offsets read from the collector currents of each pair with the other pair off, in one sweep of two points that also moves the transconductor's drive from -10 to +10 mV
 
-The row's own header has no mismatch sections, so the bench writes its own headers with the ``_mismatch`` sections. It stops when a measured sigma is zero, which a nominal header would give. Each sample keeps four normalized draws, scaled by the typical sigmas for the choice of code and by the corner's sigmas for the held run.
+The row's own header has no mismatch sections, so the bench writes its own headers with the ``_mismatch`` sections. It stops when a measured sigma is zero, which a nominal header would give. At slow_cold and fast_hot the kit's npn13G2 leaves the first Newton iterations of the operating point with a NaN temperature, and ngspice falls back to gmin stepping, which took 4 minutes for 40 copies in one netlist and 6 seconds for ten. With the bench parameter ``sigmas_only = 1`` the bench runs the copies of its corner alone and prints only the sigmas; the project's row ``switch_offset_sigma`` reads that run. Each sample keeps four normalized draws, scaled by the typical sigmas for the choice of code and by the corner's sigmas for the held run.
 
 Model bench
 -----------
 
-The bench runs the block simulations of the corner and of tt side by side, then one ngspice session with 200 sample instances and three nominal instances (codes 32, 0 and 63). The session first runs at tt with every sample at code 32. It measures each sample's differential IM2 phasor at 3 MHz and the trim's IM2 vector from the nominal instances at codes 0 and 63, and chooses for each sample the code whose trim value lies nearest the one that cancels the IM2 along the trim's line. It then alters the model to the corner's parameters and the corner's sigmas, holds each sample's code and runs again, and finally runs with every code at 32. The time step is fixed at 10 ps, and the bench stops if ngspice took any other step, since only a uniform grid keeps the exact bins free of error. On that grid one instance with no mismatch at code 32 reads 0.001 µV of differential IM2, and one with a 1% load mismatch reads 1.189 µV against the 1.19 µV of the balancing-factor relation. The second-order figures run with the tail current left out, which only shifts the DC level, because at a 0.7 V output level the current tolerance of the solver leaves an error of the same order as the IM2.
+The bench runs the block simulations of the corner and of tt side by side, then one ngspice session with 200 sample instances and three nominal instances (codes 32, 0 and 63). The session first runs at tt with every sample at code 32. It measures each sample's differential IM2 phasor at 3 MHz and the trim's IM2 vector from the nominal instances at codes 0 and 63, and chooses for each sample the code whose trim value lies nearest the one that cancels the IM2 along the trim's line. It then alters the model to the corner's parameters and the corner's sigmas, holds each sample's code and runs again, and finally runs with every code at 32. At tt that last run would repeat the first, so the first stands for it. The time step is fixed at 10 ps, and the bench stops if ngspice took any other step, since only a uniform grid keeps the exact bins free of error. On that grid one instance with no mismatch at code 32 reads 0.001 µV of differential IM2, and one with a 1% load mismatch reads 1.189 µV against the 1.19 µV of the balancing-factor relation. The second-order figures run with the tail current left out, which only shifts the DC level, because at a 0.7 V output level the current tolerance of the solver leaves an error of the same order as the IM2.
 
 The bench prints the 5th percentile (the 11th lowest of 200) of the differential IIP2 after trim, the same with every code held at 32, the improvement between the two, the model's gain against the transistors' gain at -20 dBm per tone, the measured sigmas and parameters, and writes the samples to ``model_samples.csv`` in its run folder.
 

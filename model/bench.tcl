@@ -5,6 +5,7 @@ package require Tcl 8.6
 namespace eval model {
     variable root [pwd]
     variable copies 40
+    variable parts 4
     variable samples 200
     variable draw_seed 868
     variable boltzmann 1.380649e-23
@@ -59,6 +60,16 @@ proc model::header {text {typical 0} {mismatch 0}} {
         }
     }
     return [join $lines \n]
+}
+
+# Give one part of the block copies its own mismatch draws
+# Each part's seed follows from the header's seed and the part's number, so
+# every corner draws the same numbers.
+proc model::part_seed {text part} {
+    if {![regexp {(\.option\s[^\n]*\mseed=)([0-9]+)} $text -> prefix seed]} {
+        error "header has no seed option"
+    }
+    return [regsub {(\.option\s[^\n]*\mseed=)[0-9]+} $text "\\1[expr {1000 * $seed + $part}]"]
 }
 
 # Accept a finite decimal number only (Tcl takes nan and inf as doubles)
@@ -321,12 +332,17 @@ wrdata trim.dat rp rn
 # Repeated block copies with the mismatch sections
 # Quad copies run from a supply equal to the collector level, so their loads
 # carry no current and each source reads one collector alone.
-proc model::mismatch_deck {title header netlist} {
-    variable copies
+# One DC sweep of two points serves all three blocks: SHARE moves the quad's
+# current from pair P to pair N and the transconductor's drive from -10 to
+# +10 mV. A second analysis in the same session took ten times as long.
+# A deck holds copies first to last; at slow_cold and fast_hot the operating
+# point needs gmin stepping, which took 4 min for 40 copies and 6 s for 10.
+proc model::mismatch_deck {title header netlist first last} {
     set deck [deck_start $title $header $netlist]
-    append deck "VDD VDD 0 {vdd}\nVcol VCOL 0 1.7\nVbase VBASE 0 1.6\nVshare SHARE 0 0\nVdrive DRIVE 0 0\n"
+    append deck "VDD VDD 0 {vdd}\nVcol VCOL 0 1.7\nVbase VBASE 0 1.6\nVshare SHARE 0 0\n"
+    append deck "Bdrive DRIVE 0 V = 0.02*v(SHARE) - 0.01\n"
     append deck "Iref VDD IREF 50u\nXbias VDD 0 IREF VBN VBP VGCM VLOCM mixer_bias\n"
-    for {set copy 1} {$copy <= $copies} {incr copy} {
+    for {set copy $first} {$copy <= $last} {incr copy} {
         append deck "\n* Copy $copy\n"
         append deck "Xquad$copy VCOL 0 CP$copy CN$copy VBASE VBASE EP$copy EN$copy 0 0 0 0 0 0 mixer_core\n"
         append deck "Vcp$copy VCOL CP$copy 0\nVcn$copy VCOL CN$copy 0\n"
@@ -342,15 +358,14 @@ proc model::mismatch_deck {title header netlist} {
     set quad {}
     set load {}
     set gm {}
-    for {set copy 1} {$copy <= $copies} {incr copy} {
+    for {set copy $first} {$copy <= $last} {incr copy} {
         append deck "let cp$copy = i(vcp$copy)\nlet cn$copy = i(vcn$copy)\n"
         append deck "let rl$copy = 2*(v(LN$copy) - v(LP$copy))/(2*v(VDD) - v(LP$copy) - v(LN$copy))\n"
         lappend quad cp$copy cn$copy
         lappend load rl$copy
     }
     append deck "wrdata quad.dat $quad\nwrdata load.dat $load\n"
-    append deck "dc vdrive -0.01 0.01 0.01\n"
-    for {set copy 1} {$copy <= $copies} {incr copy} {
+    for {set copy $first} {$copy <= $last} {incr copy} {
         append deck "let gp$copy = -i(vgep$copy)\nlet gn$copy = -i(vgen$copy)\n"
         lappend gm gp$copy gn$copy
     }
@@ -440,12 +455,37 @@ proc model::block_parameters {folder temperature} {
         iip2_se_dbm $iip2_se cg_db $gain iip3_dbm $iip3]]
 }
 
+# Folders of the parts of the block copies, and the copies each part holds
+proc model::mismatch_parts {folder} {
+    variable copies
+    variable parts
+    set result {}
+    set size [expr {($copies + $parts - 1) / $parts}]
+    for {set part 1} {$part <= $parts} {incr part} {
+        set first [expr {($part - 1) * $size + 1}]
+        set last [expr {min($part * $size, $copies)}]
+        if {$first <= $last} {
+            lappend result [file join $folder mismatch part$part] $part $first $last
+        }
+    }
+    return $result
+}
+
+# One table of every part, its columns named by the copies' numbers
+proc model::read_parts {folder name} {
+    set columns [dict create]
+    foreach {path part first last} [mismatch_parts $folder] {
+        set columns [dict merge $columns [read_columns [file join $path $name]]]
+    }
+    return $columns
+}
+
 proc model::mismatch_sigmas {folder temperature} {
     variable copies
     set thermal [thermal_voltage $temperature]
 
     # Pair offsets, pair P driven first, then pair N
-    set quad [read_columns [file join $folder mismatch quad.dat]]
+    set quad [read_parts $folder quad.dat]
     set offsets {}
     for {set copy 1} {$copy <= $copies} {incr copy} {
         foreach point {0 1} {
@@ -459,20 +499,20 @@ proc model::mismatch_sigmas {folder temperature} {
     }
 
     # Load pair at code 32
-    set load [read_columns [file join $folder mismatch load.dat]]
+    set load [read_parts $folder load.dat]
     set loads {}
     for {set copy 1} {$copy <= $copies} {incr copy} {
         lappend loads [lindex [dict get $load rl$copy] 0]
     }
 
     # Transconductor halves
-    set gm [read_columns [file join $folder mismatch gm.dat]]
+    set gm [read_parts $folder gm.dat]
     set halves {}
     for {set copy 1} {$copy <= $copies} {incr copy} {
         set positive [dict get $gm gp$copy]
         set negative [dict get $gm gn$copy]
-        set gp [expr {([lindex $positive 2] - [lindex $positive 0]) / 0.02}]
-        set gn [expr {([lindex $negative 0] - [lindex $negative 2]) / 0.02}]
+        set gp [expr {([lindex $positive 1] - [lindex $positive 0]) / 0.02}]
+        set gn [expr {([lindex $negative 0] - [lindex $negative 1]) / 0.02}]
         lappend halves [expr {($gp - $gn) / ($gp + $gn)}]
     }
     return [dict create dvbe [sigma $offsets] dr [sigma $loads] dgm [sigma $halves]]
@@ -522,7 +562,9 @@ proc model::altermod_line {parameters} {
     return [join $lines \n]
 }
 
-proc model::session_deck {typical corner draws sigmas_typical sigmas_corner} {
+# At the typical corner the run with every code at 32 would repeat the first
+# run, so fixed is 0 there and the first run stands for it.
+proc model::session_deck {typical corner draws sigmas_typical sigmas_corner {fixed 1}} {
     variable samples
     variable step
     variable settle
@@ -610,13 +652,13 @@ proc model::session_deck {typical corner draws sigmas_typical sigmas_corner} {
         append deck "let trim = table_corner\[code\]\nalter n$instance trim = \$&trim\n"
     }
     append deck "destroy all\n"
-    append deck [session_corner $corner $draws $sigmas_corner $analysis]
+    append deck [session_corner $corner $draws $sigmas_corner $analysis $fixed]
     append deck ".endc\n.end"
     return $deck
 }
 
 # Held runs at the corner, with the codes chosen at typical, then every code at 32
-proc model::session_corner {corner draws sigmas analysis} {
+proc model::session_corner {corner draws sigmas analysis {fixed 1}} {
     variable samples
     variable balanced_code
     set table [dict get $corner table]
@@ -631,7 +673,11 @@ proc model::session_corner {corner draws sigmas analysis} {
         code [list $balanced_code 0 63] {
         append text [format "alter n%d trim = %.10e\n" $instance [lindex $table $code]]
     }
-    append text "run\n[string map {RUN held} $analysis]destroy all\n"
+    append text "run\n[string map {RUN held} $analysis]"
+    if {!$fixed} {
+        return "${text}quit 0\n"
+    }
+    append text "destroy all\n"
     for {set instance 1} {$instance <= $samples} {incr instance} {
         append text [format "alter n%d trim = %.10e\n" $instance [lindex $table $balanced_code]]
     }
@@ -641,7 +687,7 @@ proc model::session_corner {corner draws sigmas analysis} {
 
 # Figures of the session
 
-proc model::parse_session {path} {
+proc model::parse_session {path {labels {typical held fixed}}} {
     variable samples
     if {![file readable $path]} {
         error "cannot read $path"
@@ -661,7 +707,7 @@ proc model::parse_session {path} {
             dict set result code [lindex $fields 1] [expr {int(round([lindex $fields 2]))}]
         }
     }
-    foreach label {typical held fixed} {
+    foreach label $labels {
         for {set instance 1} {$instance <= $samples + 3} {incr instance} {
             if {![dict exists $result $label $instance]} {
                 error "$path has no $label line for instance $instance"
@@ -712,6 +758,18 @@ proc model::half_span {low high} {
     return [list [expr {hypot($real, $imaginary)}] [expr {atan2($imaginary, $real) * 180.0 / acos(-1)}]]
 }
 
+# The bench parameter sigmas_only: 1 runs the block copies alone, 0 or unset all
+proc model::sigmas_only {} {
+    if {![info exists ::env(SIGNOFF_SIGMAS_ONLY)]} {
+        return 0
+    }
+    set value [string trim $::env(SIGNOFF_SIGMAS_ONLY)]
+    if {![finite $value] || ($value != 0 && $value != 1)} {
+        error "sigmas_only is '$value', not 0 or 1"
+    }
+    return [expr {$value == 1}]
+}
+
 proc model::main {} {
     variable root
     variable samples
@@ -733,6 +791,23 @@ proc model::main {} {
         lappend parts typical
     }
 
+    # With sigmas_only set, the block copies of the corner alone, for the sigmas
+    if {[sigmas_only]} {
+        puts "model: block copies at $corner"
+        set folders {}
+        foreach {path number first last} [mismatch_parts [file join $folder corner]] {
+            write_file [file join $path deck.sp] [mismatch_deck "Block copies $first to $last, corner" \
+                [part_seed [dict get $headers corner_mismatch] $number] $netlist $first $last]
+            lappend folders $path
+        }
+        simulate $folders
+        set sigmas [mismatch_sigmas [file join $folder corner] $temperature]
+        puts [format "sigma_dvbe_mv = %.4f" [expr {1e3 * [dict get $sigmas dvbe]}]]
+        puts [format "sigma_dr_pct = %.4f" [expr {100.0 * [dict get $sigmas dr]}]]
+        puts [format "sigma_dgm_pct = %.4f" [expr {100.0 * [dict get $sigmas dgm]}]]
+        return
+    }
+
     # Block runs, side by side
     puts "model: block runs at $corner[expr {$corner ne "tt" ? " and tt" : ""}]"
     set folders {}
@@ -746,9 +821,12 @@ proc model::main {} {
             lappend folders [file join $base twotone]
         }
         write_file [file join $base blocks deck.sp] [blocks_deck "Model blocks, $part" [dict get $headers $part] $netlist]
-        write_file [file join $base mismatch deck.sp] \
-            [mismatch_deck "Block copies, $part" [dict get $headers ${part}_mismatch] $netlist]
-        lappend folders [file join $base blocks] [file join $base mismatch]
+        foreach {path number first last} [mismatch_parts $base] {
+            write_file [file join $path deck.sp] [mismatch_deck "Block copies $first to $last, $part" \
+                [part_seed [dict get $headers ${part}_mismatch] $number] $netlist $first $last]
+            lappend folders $path
+        }
+        lappend folders [file join $base blocks]
     }
     simulate $folders
 
@@ -773,13 +851,20 @@ proc model::main {} {
         lappend draws [lrange $numbers [expr {4 * $index}] [expr {4 * $index + 3}]]
     }
 
-    # All samples in one session, first at tt for the codes, then held at the corner
+    # All samples in one session, first at tt for the codes, then held at the corner,
+    # then every code at 32 where the corner is not tt
     puts "model: $samples samples"
     set session [file join $folder session]
+    set fixed [expr {$corner ne "tt"}]
     write_file [file join $session deck.sp] [session_deck [dict get $parameters typical] \
-        [dict get $parameters corner] $draws [dict get $sigmas typical] [dict get $sigmas corner]]
+        [dict get $parameters corner] $draws [dict get $sigmas typical] [dict get $sigmas corner] $fixed]
     simulate [list $session]
-    set results [parse_session [file join $session deck.log]]
+    if {$fixed} {
+        set results [parse_session [file join $session deck.log]]
+    } else {
+        set results [parse_session [file join $session deck.log] {typical held}]
+        dict set results fixed [dict get $results typical]
+    }
 
     # Differential IIP2 of every sample, trimmed and at code 32
     set trimmed {}

@@ -33,6 +33,34 @@ check typical_supply [regexp -line {^\.param vdd=2\.5$} $typical] 1
 check nominal_kept [regexp -line {^\.lib /kit/cornerHBT\.lib hbt_bcs$} [model::header $corner]] 1
 must_fail header_without_hbt {model::header [string map {cornerHBT cornerXYZ} $corner]} "*no .lib line for the HBT*"
 
+puts "sigmas_only: the bench parameter, unset, set and garbled"
+unset -nocomplain ::env(SIGNOFF_SIGMAS_ONLY)
+check sigmas_only_unset [model::sigmas_only] 0
+set ::env(SIGNOFF_SIGMAS_ONLY) 1
+check sigmas_only_set [model::sigmas_only] 1
+set ::env(SIGNOFF_SIGMAS_ONLY) 1.0
+check sigmas_only_float [model::sigmas_only] 1
+set ::env(SIGNOFF_SIGMAS_ONLY) 0.0
+check sigmas_only_zero [model::sigmas_only] 0
+set ::env(SIGNOFF_SIGMAS_ONLY) 2
+must_fail sigmas_only_two {model::sigmas_only} "*not 0 or 1*"
+set ::env(SIGNOFF_SIGMAS_ONLY) yes
+must_fail sigmas_only_garbled {model::sigmas_only} "*not 0 or 1*"
+unset ::env(SIGNOFF_SIGMAS_ONLY)
+
+puts "parts: copies split into decks with their own seeds"
+set seeded [model::part_seed $mismatch 3]
+check part_seed [regexp -line {^\.option seed=1003 method=gear reltol=1e-4$} $seeded] 1
+check part_seed_other [regexp -line {^\.option seed=7002 } [model::part_seed [string map {seed=1 seed=7} $mismatch] 2]] 1
+check part_seed_rest [string equal [string map {seed=1003 seed=1} $seeded] $mismatch] 1
+must_fail part_no_seed {model::part_seed [string map {seed=1 x=1} $mismatch] 1} "*no seed option*"
+check parts_forty [string equal [model::mismatch_parts base] [list base/mismatch/part1 1 1 10 base/mismatch/part2 2 11 20 base/mismatch/part3 3 21 30 base/mismatch/part4 4 31 40]] 1
+set model::copies 3
+set model::parts 2
+check parts_uneven [string equal [model::mismatch_parts base] [list base/mismatch/part1 1 1 2 base/mismatch/part2 2 3 3]] 1
+set model::copies 40
+set model::parts 4
+
 puts "fit: transconductance and third order of a known cubic"
 set inputs {}
 set outputs {}
@@ -128,6 +156,11 @@ must_fail session_garbled {model::parse_session [session_log garbled [lreplace $
 must_fail session_short {model::parse_session [session_log short [lrange $lines 0 end-1]]} "*no fixed line for instance 5*"
 must_fail session_no_code {model::parse_session [session_log nocode [lrange $lines 1 end]]} "*no code for sample 1*"
 must_fail session_missing {model::parse_session [file join $scratch none.log]} "*cannot read*"
+set typical_held [lsearch -all -inline -not -glob $lines "fixed *"]
+set results [model::parse_session [session_log two_runs $typical_held] {typical held}]
+check session_two_runs [lindex [dict get $results typical 5] 4] -0.119 0
+must_fail session_two_runs_all {model::parse_session [session_log two_runs_all $typical_held]} "*no fixed line for instance 1*"
+must_fail session_held_missing {model::parse_session [session_log typical_only [lsearch -all -inline -glob $lines "typical *"]] {typical held}} "*no held line for instance 1*"
 set model::samples 200
 
 puts "phasor lines: ngspice reads a known 3 MHz phasor"
@@ -185,14 +218,26 @@ foreach cell {mixer_bias mixer_gm mixer_lo_buffer mixer_replica mixer_core} {
 }
 model::write_file $cells $text
 set model::copies 3
+set model::parts 2
 foreach {name header} [list nominal $nominal mismatch [model::header $nominal 0 1]] {
-    model::write_file [file join $scratch $name mismatch deck.sp] [model::mismatch_deck "Copies, $name" $header $cells]
-    model::simulate [list [file join $scratch $name mismatch]]
+    set folders {}
+    foreach {path number first last} [model::mismatch_parts [file join $scratch $name]] {
+        model::write_file [file join $path deck.sp] [model::mismatch_deck "Copies, $name" [model::part_seed $header $number] $cells $first $last]
+        lappend folders $path
+    }
+    model::simulate $folders
 }
 must_fail nominal_header {model::mismatch_sigmas [file join $scratch nominal] 27.0} "*sigma of 6 samples is zero*"
 set sigmas [model::mismatch_sigmas [file join $scratch mismatch] 27.0]
 check mismatch_offset_drawn [expr {[dict get $sigmas dvbe] > 1e-5 && [dict get $sigmas dvbe] < 1e-2}] 1
 check mismatch_load_drawn [expr {[dict get $sigmas dr] > 1e-5 && [dict get $sigmas dr] < 1e-2}] 1
+check mismatch_gm_drawn [expr {[dict get $sigmas dgm] > 1e-6 && [dict get $sigmas dgm] < 1e-2}] 1
+set first [model::read_columns [file join $scratch mismatch mismatch part1 quad.dat]]
+set second [model::read_columns [file join $scratch mismatch mismatch part2 quad.dat]]
+check parts_drawn_apart [expr {[lindex [dict get $first cp1] 0] != [lindex [dict get $second cp3] 0]}] 1
+file delete [file join $scratch mismatch mismatch part2 gm.dat]
+must_fail parts_missing_table {model::mismatch_sigmas [file join $scratch mismatch] 27.0} "*cannot read*part2*gm.dat*"
 set model::copies 40
+set model::parts 4
 
 finish
