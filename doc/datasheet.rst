@@ -143,7 +143,7 @@ Note that the kit's npn13G2 model card gives a valid VCE range of 0.4 to 2.0 V a
 Electrical characteristics
 --------------------------
 
-The conditions are those of the corners above, with the LO at 0 dBm, the trim at code 32 and 1 pF on each IF pin. Conversion gain is the differential IF amplitude over the differential RF amplitude at the pins. Every transistor figure simulates the switching core from its extracted layout (capacitance only) and the other blocks from their schematics. The CI run records only the worst corner of each row, so the other column of such a row is left empty. Typical figures are at tt.
+The conditions are those of the corners above, with the LO at 0 dBm, the trim at code 32 and 1 pF on each IF pin. Conversion gain is the differential IF amplitude over the differential RF amplitude at the pins. Every transistor figure simulates the switching core from its extracted layout (capacitance only) and the other blocks from their schematics. The CI run is the run of ``.ci/run`` on a clean clone of commit 6ce9cc4 on 2026-12-24. It records only the worst corner of each row, so the other column of such a row is left empty. Typical figures are at tt.
 
 .. list-table::
    :header-rows: 1
@@ -180,11 +180,11 @@ The conditions are those of the corners above, with the LO at 0 dBm, the trim at
      - dBm
      - extracted core, CI run at fast_hot (min), LO sweep at 0 dBm (typ)
    * - Differential IIP2 after trim, 5th percentile of 200 samples
-     - +89.4
-     - +115.2
+     - +89.7
+     - +114.8
      -
      - dBm
-     - model, whole signoff run of the working tree at fast_hot (min) and tt (typ), see the model section
+     - model, CI run at fast_hot (min) and tt (typ), see the model section
    * - Peak npn13G2 collector-emitter voltage, two tones at -20 dBm each
      -
      - 1.136
@@ -217,7 +217,7 @@ The conditions are those of the corners above, with the LO at 0 dBm, the trim at
      - extracted core, CI run, judged at tt only
    * - Output offset sigma before trim, 30 samples
      -
-     - 2.16
+     - 2.13
      -
      - mV
      - extracted core, CI run at tt
@@ -232,7 +232,7 @@ The conditions are those of the corners above, with the LO at 0 dBm, the trim at
      - 0.016
      - 0.016
      - dB
-     - model against the extracted core, whole signoff run of the working tree at tt, see the model section
+     - model against the extracted core, CI run at tt, see the model section
 
 The noise figure misses the specification's stretch row of 12 dB. The degeneration resistor and the two tail sinks, whose noise reaches the output differentially, give two thirds of the output noise at tt (Design failures, section Noise figure over the stretch row, schematic).
 
@@ -364,7 +364,7 @@ Every figure above names one of these runs. The datasheet runs are made by ``mak
 Model
 -----
 
-The Verilog-A model (``model/mixer_model.va``) gives the differential IIP2 after trim over mismatch, which the transistor benches cannot resolve in CI. The model bench measures every model parameter on the transistor blocks at the corner, chooses each of 200 seeded samples' codes at tt and holds them at the corner (Behavioural model). The figures below come from ``signoff run signoff/mixer.toml`` of the working tree on 2026-12-24, with the core extracted. The model's IIP2 comes from each instance's differential IM2 at 3 MHz on a fixed 10 ps grid, where an instance with no mismatch at code 32 reads 0.001 µV. The transistors' half span comes from the paired two-tone deck at reltol 1e-4, whose error is 0.03 to 0.09 µV (Differential IM2 records, section Extracted core).
+The Verilog-A model (``model/mixer_model.va``) gives the differential IIP2 after trim over mismatch, which the transistor benches cannot resolve in CI. The model bench measures every model parameter on the transistor blocks at the corner, chooses each of 200 seeded samples' codes at tt and holds them at the corner (Behavioural model). The figures below come from the CI run, with the core extracted. The model's IIP2 comes from each instance's differential IM2 at 3 MHz on a fixed 10 ps grid, where an instance with no mismatch at code 32 reads 0.001 µV. The transistors' half span comes from the paired two-tone deck at reltol 1e-4, whose error is 0.03 to 0.09 µV (Differential IM2 records, section Extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -375,14 +375,14 @@ The Verilog-A model (``model/mixer_model.va``) gives the differential IIP2 after
      - fast_hot
      - Unit
    * - Differential IIP2 after trim, 5th percentile of 200 samples
-     - +115.2
-     - +97.3
-     - +89.4
+     - +114.8
+     - +96.2
+     - +89.7
      - dBm
    * - Differential IIP2 with every code at 32, 5th percentile
-     - +84.3
-     - +88.9
-     - +80.1
+     - +84.1
+     - +88.7
+     - +80.0
      - dBm
    * - Conversion gain of the model, two tones at -20 dBm
      - 11.52
@@ -405,7 +405,7 @@ The Verilog-A model (``model/mixer_model.va``) gives the differential IIP2 after
      - 1.002
      - µV
 
-The specification's IIP2 limit of +55 dBm holds with every code at 32, so you need not trim for it under the kit's mismatch set. The trim adds 30.9 dB to the 5th percentile at tt, where the code is chosen, but only 8.4 dB at slow_cold and 9.3 dB at fast_hot, because the switches' VBE offsets scale with absolute temperature while the trim's resistor ratio does not. Note also that every natural IM2 mechanism in the model lies on the trim's line, while the seeded transistor samples show their natural IM2 about 20° off it, so the trimmed figures of the model are optimistic. The model's half span of the trim lies 1.8 dB above the transistors' at tt and 2.4 dB above at fast_hot.
+The specification's IIP2 limit of +55 dBm holds with every code at 32, so you need not trim for it under the kit's mismatch set. The trim adds 30.7 dB to the 5th percentile at tt, where the code is chosen, but only 7.5 dB at slow_cold and 9.7 dB at fast_hot, because the switches' VBE offsets scale with absolute temperature while the trim's resistor ratio does not. Note also that every natural IM2 mechanism in the model lies on the trim's line, while the seeded transistor samples show their natural IM2 about 20° off it, so the trimmed figures of the model are optimistic. The model's half span of the trim lies 1.8 dB above the transistors' at tt and 2.4 dB above at fast_hot.
 
 .. image:: datasheet_iip2.png
    :alt: Differential IIP2 of the model's 200 samples at code 32 and after trim, with the transistor samples marked

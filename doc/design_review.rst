@@ -105,5 +105,5 @@ The plan was reviewed against the specification before any circuit was drawn. Ea
    * - 19
      - Each fine run is two transients in series, 18 to 23 minutes under load, and five such runs would push CI past 20 minutes on 8 cores.
      - medium
-     - Partly fixed. CI runs no fine deck. The trim reach comes from the paired deck in the model bench at reltol 1e-4, about 6 CPU minutes per corner, and the idle bench was halved. The model bench and its planted fault keep CI above 20 minutes (``ci_time`` in the pending list).
+     - Fixed. CI runs no fine deck. The trim reach comes from the paired deck in the model bench at reltol 1e-4, about 4 CPU minutes per corner, and the idle bench was halved. The model bench's mismatch copies run as four decks of ten, and its planted fault fails a row read from a run of those copies alone, so it no longer reruns the whole bench. CI on a clean clone took 14 min 51 s on 8 cores (commit 6ce9cc4).
      - CI prints every bench's run time and the wall time of the whole run.

@@ -63,7 +63,7 @@ The bench prints the 5th percentile (the 11th lowest of 200) of the differential
 Figures
 -------
 
-The table gives the model bench's figures from ``signoff run signoff/mixer.toml`` of the working tree on 2026-12-24, with the core extracted.
+The table gives the model bench's figures from the run of ``.ci/run`` on a clean clone of commit 6ce9cc4 on 2026-12-24, with the core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -73,17 +73,17 @@ The table gives the model bench's figures from ``signoff run signoff/mixer.toml`
      - slow_cold
      - fast_hot
    * - IIP2 after trim, 5th percentile (11th lowest of 200)
-     - +115.2 dBm
-     - +97.3 dBm
-     - +89.4 dBm
+     - +114.8 dBm
+     - +96.2 dBm
+     - +89.7 dBm
    * - IIP2 with every code at 32, 5th percentile
-     - +84.3 dBm
-     - +88.9 dBm
-     - +80.1 dBm
+     - +84.1 dBm
+     - +88.7 dBm
+     - +80.0 dBm
    * - Improvement by the trim
-     - 30.9 dB
-     - 8.4 dB
-     - 9.3 dB
+     - 30.7 dB
+     - 7.5 dB
+     - 9.7 dB
    * - Gain of the model, and of the transistors at -20 dBm per tone
      - 11.52, 11.54 dB
      - 12.38, 12.37 dB
@@ -101,9 +101,9 @@ The table gives the model bench's figures from ``signoff run signoff/mixer.toml`
      - 16.7°, 0.433 V, 763 Ω
      - 15.1°, 0.356 V, 644 Ω
    * - :math:`\sigma(\Delta V)`, :math:`\sigma(\Delta R)`, :math:`\sigma(\Delta g_m)`
-     - 1.33 mV, 0.075%, 0.013%
-     - 1.04 mV, 0.075%, 0.014%
-     - 1.77 mV, 0.075%, 0.011%
+     - 1.37 mV, 0.066%, 0.012%
+     - 1.07 mV, 0.066%, 0.012%
+     - 1.82 mV, 0.066%, 0.010%
 
 The specification's limit of +55 dBm holds at every corner even with every code at 32. The improvement holds only at tt, where the code is chosen. The switches' VBE offsets follow the saturation-current ratios of the quad devices and so scale with absolute temperature, and the LO amplitude moves with the corner, while the trim's resistor ratio stays fixed, so the code chosen at tt over-corrects at slow_cold and under-corrects at fast_hot. The project's own row on the improvement at tt is met, and the stretch row and goal at every corner are listed as unmet.
 

@@ -15,7 +15,7 @@ The replica sets the quad's base level to VBE plus 0.46 times the collector leve
 
 ## Results
 
-The figures below come from one `signoff run signoff/mixer.toml` of the working tree on 2026-12-24, and the run of `.ci/run` on a clean clone that followed gave the same figures in every row (exit 0, SIGNOFF OPEN for mixer and SIGNOFF PASS for mixer_core, 23 min 27 s on 8 cores), at the locked corners tt (27 °C, 2.5 V), slow_cold (ss, -40 °C, 2.375 V) and fast_hot (ff, 125 °C, 2.625 V). Every bench simulates the switching core from its extracted layout (capacitance only, see `doc/layout.rst`) and the other blocks from their schematics. signoff's table labels these rows "on the schematic", although each run's netlist holds the extracted core. The model rows come from the Verilog-A model (`doc/model.rst`), whose parameters the model bench measures on the same netlists at the same corner. `doc/layout.rst` gives the schematic figure beside the extracted one for each row that the specification judges on the extracted core, and `doc/datasheet.rst` is the datasheet.
+The figures below come from the run of `.ci/run` on a clean clone of commit 6ce9cc4 on 2026-12-24, with an empty HOME and no shared folder beside it (exit 0, SIGNOFF OPEN for mixer and SIGNOFF PASS for mixer_core, 14 min 51 s on 8 cores), at the locked corners tt (27 °C, 2.5 V), slow_cold (ss, -40 °C, 2.375 V) and fast_hot (ff, 125 °C, 2.625 V). Every bench simulates the switching core from its extracted layout (capacitance only, see `doc/layout.rst`) and the other blocks from their schematics. signoff's table labels these rows "on the schematic", although each run's netlist holds the extracted core. The model rows come from the Verilog-A model (`doc/model.rst`), whose parameters the model bench measures on the same netlists at the same corner. `doc/layout.rst` gives the schematic figure beside the extracted one for each row that the specification judges on the extracted core, and `doc/datasheet.rst` is the datasheet.
 
 ![Drawn switching core](doc/mixer_core.png)
 
@@ -29,12 +29,12 @@ The figures below come from one `signoff run signoff/mixer.toml` of the working 
 | Trim step | at most 0.05% | 0.0440% | tt | extracted core (also in the core's own configuration) |
 | Trim range up and down | at least ±1% | +1.274%, -1.150% | slow_cold | extracted core |
 | Supply current | at most 8 mA | 4.67 mA | tt | extracted core |
-| IIP2 after trim, 5th percentile of 200 samples, code chosen at tt and held | at least +55 dBm | +89.4 dBm | fast_hot | model |
+| IIP2 after trim, 5th percentile of 200 samples, code chosen at tt and held | at least +55 dBm | +89.7 dBm | fast_hot | model |
 | Model gain against the transistors | within 1 dB | 0.016 dB | tt | model against extracted core |
 | Output offset sigma before trim (stretch) | at most 5 mV | 2.13 mV | tt, 30 samples | extracted core |
 | DSB noise figure, an estimate from .noise (stretch) | at most 12 dB | 17.5 dB, missed | fast_hot | extracted core |
 
-The project adds rows of its own on the headroom of the sg13_lv devices, on the trim step at both ends of the temperature range, on the trim's reach and improvement, and on the model's trim vector.
+The project adds rows of its own on the headroom of the sg13_lv devices, on the trim step at both ends of the temperature range, on the trim's reach and improvement, on the model's trim vector, and on the switching pairs' offset sigma that the trim's range must cover (a balance sigma of at most 0.45%, so that a range of 1% covers 2.2 sigma, is a pair offset sigma of 2.0 mV at the LO amplitude of 0.40 V). The planted fault `quad_units_lumped` (`tests/faults/`) lumps each quad device's eight instances into one with m=8, which shares one mismatch draw; in the CI run above it read 3.36 mV on that row and was caught.
 
 | Own row | Limit | Worst | Where |
 |---|---|---|---|
@@ -45,8 +45,9 @@ The project adds rows of its own on the headroom of the sg13_lv devices, on the 
 | Trim step at -40 and 125 °C | at most 0.05% | 0.0447% | fast_hot, -40 °C |
 | Trim reach: half the change of the differential IM2 from code 0 to code 63, no mismatch, transistors (`benches/twotone_pair.sp`) | at least 0.6 µV | 1.002 µV | fast_hot |
 | Model's half span of the trim against the transistors' | within 2 dB | 2.40 dB, missed | fast_hot |
-| Improvement of the 5th-percentile IIP2 by the trim, model, code chosen and held at tt | at least 10 dB | 30.9 dB | tt |
-| The same with the code held at every corner (stretch row and goal) | at least 10 dB | 8.37 dB, missed | slow_cold |
+| Improvement of the 5th-percentile IIP2 by the trim, model, code chosen and held at tt | at least 10 dB | 30.7 dB | tt |
+| The same with the code held at every corner (stretch row and goal) | at least 10 dB | 7.49 dB, missed | slow_cold |
+| Sigma of a switching pair's VBE offset, 40 mismatch copies of the core (model bench, sigmas only) | at most 2.0 mV | 1.374 mV | tt |
 
 The trim reach limit is twice the sigma of the quad's share of the natural differential IM2 at tt (0.30 µV), so that the trim's half span covers about 95% of samples. The paired deck holds two copies of the mixer at codes 0 and 63 in one netlist, so their numerical errors cancel in the difference. With both copies at code 32 it reads zero, but only because the two copies are then identical, so that reading bounds nothing. Its error at reltol 1e-4 is read instead from variants of the deck (step limit, copies swapped) and from codes 0 to 32 plus 32 to 63 against 0 to 63: 0.03 to 0.09 µV and up to 4.3°, against 1.127 µV at reltol 1e-6 at tt (`doc/im2_records.rst`).
 
@@ -56,14 +57,14 @@ The model (`model/mixer_model.va`, `make model`) holds the transconductor, a tan
 
 | Model figure (model bench, run above) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| IIP2 after trim, 5th percentile | +115.2 dBm | +97.3 dBm | +89.4 dBm |
-| IIP2 with every code at 32, 5th percentile | +84.3 dBm | +88.9 dBm | +80.1 dBm |
-| Improvement by the trim | 30.9 dB | 8.4 dB | 9.3 dB |
+| IIP2 after trim, 5th percentile | +114.8 dBm | +96.2 dBm | +89.7 dBm |
+| IIP2 with every code at 32, 5th percentile | +84.1 dBm | +88.7 dBm | +80.0 dBm |
+| Improvement by the trim | 30.7 dB | 7.5 dB | 9.7 dB |
 | Model gain, transistor gain (-20 dBm per tone) | 11.52, 11.54 dB | 12.38, 12.37 dB | 10.40, 10.40 dB |
 | Half span of the trim, model and transistors | 1.395, 1.129 µV | 1.222, 1.153 µV | 1.321, 1.002 µV |
-| Sigma of a pair's VBE offset, of the load ratio, of the transconductance ratio | 1.33 mV, 0.075%, 0.013% | 1.04 mV, 0.075%, 0.014% | 1.77 mV, 0.075%, 0.011% |
+| Sigma of a pair's VBE offset, of the load ratio, of the transconductance ratio | 1.37 mV, 0.066%, 0.012% | 1.07 mV, 0.066%, 0.012% | 1.82 mV, 0.066%, 0.010% |
 
-Note that the specification's limit holds without the trim (+80.1 dBm at worst with every code at 32). Two findings limit what the model says about the trim. The code chosen at tt loses most of its effect at the other corners, because the switches' VBE offsets scale with absolute temperature while the trim's resistor ratio does not. And every natural IM2 mechanism in the model lies on the trim's line, while the transistor samples show their natural IM2 about 20° off it, so the model's trimmed figure at tt is optimistic. Both are in `signoff/pending` and `doc/failures.rst`, and `make model-compare` records the comparison with the transistors (`doc/model.rst`).
+Note that the specification's limit holds without the trim (+80.0 dBm at worst with every code at 32). Two findings limit what the model says about the trim. The code chosen at tt loses most of its effect at the other corners, because the switches' VBE offsets scale with absolute temperature while the trim's resistor ratio does not. And every natural IM2 mechanism in the model lies on the trim's line, while the transistor samples show their natural IM2 about 20° off it, so the model's trimmed figure at tt is optimistic. Both are in `signoff/pending` and `doc/failures.rst`, and `make model-compare` records the comparison with the transistors (`doc/model.rst`).
 
 ### Differential IM2 and the trim
 
