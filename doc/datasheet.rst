@@ -351,6 +351,9 @@ Every figure above names one of these runs. The datasheet runs are made by ``mak
    * - Trim table
      - ``signoff sim sweeps/datasheet.toml trim_table --corner tt,slow_cold,fast_hot -j 3 --out build/datasheet/trim_table``, a DC operating point of the core alone at each of the 64 codes
      - extracted core, three corners, 2026-12-24
+   * - Model samples
+     - ``signoff sim signoff/mixer.toml model --corner tt -j 1 --out build/datasheet/model``, the model bench at tt, whose 200 samples the IIP2 curve shows; its printed figures equal the CI run's at tt
+     - model, parameters from the extracted core, tt, 2026-12-24
    * - Bias-off run
      - ``signoff sim signoff/mixer.toml idle --corner fast_hot --at iref_ua=0 --samples 0 -j 3``, which runs the idle bench at 125 °C and, through the project's own rows, at -40 and 125 °C with the LO at -3 and +3 dBm
      - extracted core, fast_hot, 2026-12-24
@@ -410,4 +413,4 @@ The specification's IIP2 limit of +55 dBm holds with every code at 32, so you ne
 .. image:: datasheet_iip2.png
    :alt: Differential IIP2 of the model's 200 samples at code 32 and after trim, with the transistor samples marked
 
-The figure shows the differential IIP2 of the model's 200 samples at tt, at code 32 and at the chosen codes, with the 12 seeded transistor samples at code 32 marked (schematic, fine two-tone deck, Differential IM2 records, section Trim vector and seeded samples).
+The figure shows the differential IIP2 of the model's 200 samples at tt (model samples run), at code 32 and at the chosen codes, with the 12 seeded transistor samples at code 32 marked (schematic, fine two-tone deck, Differential IM2 records, section Trim vector and seeded samples).

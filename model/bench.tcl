@@ -471,6 +471,17 @@ proc model::mismatch_parts {folder} {
     return $result
 }
 
+# Write the decks of every part under base, each with its own seed; return their folders
+proc model::write_mismatch_decks {base label header netlist} {
+    set folders {}
+    foreach {path number first last} [mismatch_parts $base] {
+        write_file [file join $path deck.sp] [mismatch_deck "Block copies $first to $last, $label" \
+            [part_seed $header $number] $netlist $first $last]
+        lappend folders $path
+    }
+    return $folders
+}
+
 # One table of every part, its columns named by the copies' numbers
 proc model::read_parts {folder name} {
     set columns [dict create]
@@ -794,13 +805,8 @@ proc model::main {} {
     # With sigmas_only set, the block copies of the corner alone, for the sigmas
     if {[sigmas_only]} {
         puts "model: block copies at $corner"
-        set folders {}
-        foreach {path number first last} [mismatch_parts [file join $folder corner]] {
-            write_file [file join $path deck.sp] [mismatch_deck "Block copies $first to $last, corner" \
-                [part_seed [dict get $headers corner_mismatch] $number] $netlist $first $last]
-            lappend folders $path
-        }
-        simulate $folders
+        simulate [write_mismatch_decks [file join $folder corner] corner \
+            [dict get $headers corner_mismatch] $netlist]
         set sigmas [mismatch_sigmas [file join $folder corner] $temperature]
         puts [format "sigma_dvbe_mv = %.4f" [expr {1e3 * [dict get $sigmas dvbe]}]]
         puts [format "sigma_dr_pct = %.4f" [expr {100.0 * [dict get $sigmas dr]}]]
@@ -821,11 +827,7 @@ proc model::main {} {
             lappend folders [file join $base twotone]
         }
         write_file [file join $base blocks deck.sp] [blocks_deck "Model blocks, $part" [dict get $headers $part] $netlist]
-        foreach {path number first last} [mismatch_parts $base] {
-            write_file [file join $path deck.sp] [mismatch_deck "Block copies $first to $last, $part" \
-                [part_seed [dict get $headers ${part}_mismatch] $number] $netlist $first $last]
-            lappend folders $path
-        }
+        lappend folders {*}[write_mismatch_decks $base $part [dict get $headers ${part}_mismatch] $netlist]
         lappend folders [file join $base blocks]
     }
     simulate $folders

@@ -220,12 +220,7 @@ model::write_file $cells $text
 set model::copies 3
 set model::parts 2
 foreach {name header} [list nominal $nominal mismatch [model::header $nominal 0 1]] {
-    set folders {}
-    foreach {path number first last} [model::mismatch_parts [file join $scratch $name]] {
-        model::write_file [file join $path deck.sp] [model::mismatch_deck "Copies, $name" [model::part_seed $header $number] $cells $first $last]
-        lappend folders $path
-    }
-    model::simulate $folders
+    model::simulate [model::write_mismatch_decks [file join $scratch $name] $name $header $cells]
 }
 must_fail nominal_header {model::mismatch_sigmas [file join $scratch nominal] 27.0} "*sigma of 6 samples is zero*"
 set sigmas [model::mismatch_sigmas [file join $scratch mismatch] 27.0]

@@ -119,7 +119,7 @@ Run the tests of the measurement scripts and then `signoff run` on every configu
 
     make test
 
-Three longer sweeps run outside CI and write their tables under `build/`. `make model-compare` runs the paired deck at reltol 1e-5 and the model bench at every corner and writes the comparison of the model with the transistors to `build/model_compare/report.md` (about an hour on 8 cores). `make datasheet` runs the datasheet's sweeps and draws its curves into `doc/`. `make trim-im2` records the trim vector at every corner and searches the best code of seeded mismatch samples at tt on the fine deck (`SAMPLES=N` sets their number, about an hour for 12 on 8 cores). `make crossings` runs the trim, gain and idle benches at the crossings of the supply, temperature and process ranges.
+Three longer sweeps run outside CI and write their tables under `build/`. `make model-compare` runs the paired deck at reltol 1e-5 and the model bench at every corner and writes the comparison of the model with the transistors to `build/model_compare/report.md` (about an hour on 8 cores). `make datasheet` runs the datasheet's sweeps and draws its curves into `doc/` (13 min 30 s on 8 cores from an empty `build/datasheet` on 2026-12-24). `make trim-im2` records the trim vector at every corner and searches the best code of seeded mismatch samples at tt on the fine deck (`SAMPLES=N` sets their number, about an hour for 12 on 8 cores). `make crossings` runs the trim, gain and idle benches at the crossings of the supply, temperature and process ranges.
 
 `.ci/run` installs the packages it needs, runs `make test`, and prints the time of each bench and of the whole run.
 
