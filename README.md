@@ -15,7 +15,7 @@ The replica sets the quad's base level to VBE plus 0.46 times the collector leve
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone of commit 6ce9cc4 on 2026-12-24, with an empty HOME and no shared folder beside it (exit 0, SIGNOFF OPEN for mixer and SIGNOFF PASS for mixer_core, 14 min 51 s on 8 cores), at the locked corners tt (27 °C, 2.5 V), slow_cold (ss, -40 °C, 2.375 V) and fast_hot (ff, 125 °C, 2.625 V). Every bench simulates the switching core from its extracted layout (capacitance only, see `doc/layout.rst`) and the other blocks from their schematics. signoff's table labels these rows "on the schematic", although each run's netlist holds the extracted core. The model rows come from the Verilog-A model (`doc/model.rst`), whose parameters the model bench measures on the same netlists at the same corner. `doc/layout.rst` gives the schematic figure beside the extracted one for each row that the specification judges on the extracted core, and `doc/datasheet.rst` is the datasheet.
+The figures below come from the run of `.ci/run` on a clean clone of commit 6ce9cc4 on 2026-12-24, with an empty HOME and no shared folder beside it (exit 0, SIGNOFF OPEN for mixer and SIGNOFF PASS for mixer_core, 14 min 51 s on 8 cores; a second run on a clean clone of commit 3de6cb0, after the model bench's mismatch decks were written in one place, gave the same figure in every row in 14 min 59 s), at the locked corners tt (27 °C, 2.5 V), slow_cold (ss, -40 °C, 2.375 V) and fast_hot (ff, 125 °C, 2.625 V). Every bench simulates the switching core from its extracted layout (capacitance only, see `doc/layout.rst`) and the other blocks from their schematics. signoff's table labels these rows "on the schematic", although each run's netlist holds the extracted core. The model rows come from the Verilog-A model (`doc/model.rst`), whose parameters the model bench measures on the same netlists at the same corner. `doc/layout.rst` gives the schematic figure beside the extracted one for each row that the specification judges on the extracted core, and `doc/datasheet.rst` is the datasheet.
 
 ![Drawn switching core](doc/mixer_core.png)
 
