@@ -115,7 +115,7 @@ The trim reach row took the differential IM2 at code 0, which on the symmetric s
 CI takes longer than 20 minutes with the extracted core
 -------------------------------------------------------
 
-The first complete CI run on the extracted core took 39 minutes on 8 cores, against 8.5 minutes on the schematic before the fine deck. signoff runs the benches one after another, each with its runs in parallel. The idle bench has 61 runs (30 offset samples and the headroom rows at both temperatures and LO levels), and each took about 3 minutes with eight runs at once, against about 1 minute on the schematic, for 168 CPU minutes. The fine two-tone deck of the trim reach row ran about 15 minutes per corner with three cores busy. Leaving the 28 shorted quad dummies out of the simulated netlist took a fifth off each idle run, and the trim reach deck now runs two codes at reltol 1e-5. A larger step limit in the idle deck gave no gain, because its steps are set by the truncation error. The idle deck then moved to the trapezoidal rule at trtol 10 and ends 0.95 µs after the reference arrives, which halves its CPU time (46 CPU minutes for CI's 61 runs, measured with a third of the cores busy elsewhere) and moves a mismatch sample's offset by at most 0.08 mV. The trim reach row left its own deck for the paired deck in the model bench. The model bench and the planted fault that reruns it at tt added about as much as the idle bench saved, and CI took 23 min 27 s. The model bench's mismatch copies then lost their gmin stepping (see below), its session at tt dropped a run that repeated the first, and the planted fault moved to a row read from a run of the copies alone (10 s in place of 302 s). CI on a clean clone of commit 6ce9cc4 then took 14 min 51 s on 8 cores, with the spec check at 850 s.
+The first complete CI run on the extracted core took 39 minutes on 8 cores, against 8.5 minutes on the schematic before the fine deck. signoff runs the benches one after another, each with its runs in parallel. The idle bench has 61 runs (30 offset samples and the headroom rows at both temperatures and LO levels), and each took about 3 minutes with eight runs at once, against about 1 minute on the schematic, for 168 CPU minutes. The fine two-tone deck of the trim reach row ran about 15 minutes per corner with three cores busy. Leaving the 28 shorted quad dummies out of the simulated netlist took a fifth off each idle run, and the trim reach deck now runs two codes at reltol 1e-5. A larger step limit in the idle deck gave no gain, because its steps are set by the truncation error. The idle deck then moved to the trapezoidal rule at trtol 10 and ends 0.95 µs after the reference arrives, which halves its CPU time (46 CPU minutes for CI's 61 runs, measured with a third of the cores busy elsewhere) and moves a mismatch sample's offset by at most 0.08 mV. The trim reach row left its own deck for the paired deck in the model bench. The model bench and the planted fault that reruns it at tt added about as much as the idle bench saved, and CI took 23 min 27 s. The model bench's mismatch copies then lost their gmin stepping (see below), its session at tt dropped a run that repeated the first, and the planted fault moved to a row read from a run of the copies alone (10 s in place of 302 s). CI on a clean clone of commit 6ce9cc4 then took 14 min 51 s on 8 cores, with the spec check at 850 s. Two other savings were tried in scratch runs and not adopted: a settle of 250 ns in place of 500 ns in the two-tone and paired decks saved 13% of their CPU but moved the single-ended IIP2 by 0.3 to 0.4 dB and the trim's half span by 3 to 5% (tt and fast_hot, extracted core), and the KLU solver in the idle deck saved 0 to 16% while the kit notes that it does not work for every simulation.
 
 Planted fault's build failed when both faults were drawn at once
 ----------------------------------------------------------------
@@ -160,4 +160,4 @@ The model bench's 40 mismatch copies of core and transconductor took 66 s at tt,
 Planted fault caught by one set of draws only
 ----------------------------------------------
 
-The planted fault ``quad_units_lumped`` lumps each quad device's eight instances into one with m=8, so they share one mismatch draw. It was caught by the row on the trim's improvement at tt, which fell from 30.9 to 8.4 dB (limit 10 dB) with the 40 copies in one deck. With the copies split into four decks the same fault gave a pair offset sigma of 3.36 mV and an improvement of 11.9 dB, and passed, so the catch had rested on one set of draws. The fault now fails the project's row ``switch_offset_sigma``: the trim's range of at least 1% covers the balance at 2.2 sigma only while a pair's VBE offset sigma stays within 2.0 mV at the typical LO amplitude, against 1.37 mV for the circuit and 3.36 mV under the fault (``signoff run signoff/mixer.toml --only faults``, whose fault run was read and whose clean-design rerun was stopped).
+The planted fault ``quad_units_lumped`` lumps each quad device's eight instances into one with m=8, so they share one mismatch draw. It was caught by the row on the trim's improvement at tt, which fell from 30.9 to 8.4 dB (limit 10 dB) with the 40 copies in one deck. With the copies split into four decks the same fault gave a pair offset sigma of 3.36 mV and an improvement of 11.9 dB (model, whose instance without mismatch reads 0.001 µV of differential IM2), and passed, so the catch had rested on one set of draws. The fault now fails the project's row ``switch_offset_sigma``: the trim's range of at least 1% covers the balance at 2.2 sigma only while a pair's VBE offset sigma stays within 2.0 mV at the typical LO amplitude, against 1.37 mV for the circuit and 3.36 mV under the fault (``signoff run signoff/mixer.toml --only faults``, whose fault run was read and whose clean-design rerun was stopped).

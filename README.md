@@ -47,7 +47,7 @@ The project adds rows of its own on the headroom of the sg13_lv devices, on the 
 | Model's half span of the trim against the transistors' | within 2 dB | 2.40 dB, missed | fast_hot |
 | Improvement of the 5th-percentile IIP2 by the trim, model, code chosen and held at tt | at least 10 dB | 30.7 dB | tt |
 | The same with the code held at every corner (stretch row and goal) | at least 10 dB | 7.49 dB, missed | slow_cold |
-| Sigma of a switching pair's VBE offset, 40 mismatch copies of the core (model bench, sigmas only) | at most 2.0 mV | 1.374 mV | tt |
+| Sigma of a switching pair's VBE offset, 40 mismatch copies of the extracted core in the model bench's block runs (sigmas only) | at most 2.0 mV | 1.374 mV | tt |
 
 The trim reach limit is twice the sigma of the quad's share of the natural differential IM2 at tt (0.30 µV), so that the trim's half span covers about 95% of samples. The paired deck holds two copies of the mixer at codes 0 and 63 in one netlist, so their numerical errors cancel in the difference. With both copies at code 32 it reads zero, but only because the two copies are then identical, so that reading bounds nothing. Its error at reltol 1e-4 is read instead from variants of the deck (step limit, copies swapped) and from codes 0 to 32 plus 32 to 63 against 0 to 63: 0.03 to 0.09 µV and up to 4.3°, against 1.127 µV at reltol 1e-6 at tt (`doc/im2_records.rst`).
 
