@@ -1,10 +1,17 @@
 * Mixer idle operating point, supply ramped from zero
-.param lo_dbm=0 iref_ua=50 iref_delay_ns=0
+.param lo_dbm=0 iref_ua=50 iref_delay_ns=0 iref_pause_ns=0
 .include cells/mixer.spice
 
 * Supply ramp, reference and trim code 32
+* A pause in iref_pause_ns takes the reference away 1 us after it arrives,
+* with the supply up, and brings it back.
+.param iref_on={iref_delay_ns*1n + 20n}
+.param iref_off={iref_on + 1u}
 VDD VDD 0 pwl(0 0 100n {vdd})
-Iref VDD IREF pwl(0 0 {iref_delay_ns*1n+1n} 0 {iref_delay_ns*1n+20n} {iref_ua*1u})
+Iref VDD IREF pwl(0 0 {iref_delay_ns*1n+1n} 0 {iref_on} {iref_ua*1u} {iref_off} {iref_ua*1u}
++ {iref_off + 20n} {(1 - min(1, iref_pause_ns))*iref_ua*1u}
++ {iref_off + 21n + iref_pause_ns*1n} {(1 - min(1, iref_pause_ns))*iref_ua*1u}
++ {iref_off + 41n + iref_pause_ns*1n} {iref_ua*1u})
 Xdut VDD 0 RFP RFN LOP LON IFP IFN IREF VDD 0 0 0 0 0 mixer
 
 * RF source quiet, 50 ohm differential through DC blocks
@@ -27,9 +34,36 @@ Clon LOBN LON 10p
 Cifp IFP 0 1p
 Cifn IFN 0 1p
 
+* Sense copy of one instance of each quad device
+* Each copy is driven from its device's own nodes, so it carries one
+* instance's current without loading the core, whatever its netlist names.
+Ec1 C1 0 IFP 0 1
+Eb1 B1 0 xdut.BP 0 1
+Ee1 E1 0 xdut.EP 0 1
+Vc1 C1 C1S 0
+Xq1 C1S B1 E1 0 npn13G2
+Ec2 C2 0 IFN 0 1
+Eb2 B2 0 xdut.BN 0 1
+Ee2 E2 0 xdut.EP 0 1
+Vc2 C2 C2S 0
+Xq2 C2S B2 E2 0 npn13G2
+Ec3 C3 0 IFP 0 1
+Eb3 B3 0 xdut.BN 0 1
+Ee3 E3 0 xdut.EN 0 1
+Vc3 C3 C3S 0
+Xq3 C3S B3 E3 0 npn13G2
+Ec4 C4 0 IFN 0 1
+Eb4 B4 0 xdut.BP 0 1
+Ee4 E4 0 xdut.EN 0 1
+Vc4 C4 C4S 0
+Xq4 C4S B4 E4 0 npn13G2
+
 * Nodes of the figures only
-.save i(VDD) v(IFP) v(IFN) v(RFP) v(RFN) v(xdut.EP) v(xdut.EN) v(xdut.xgm.SP) v(xdut.xgm.SN) v(xdut.VBN) v(xdut.VGCM)
-.save v(xdut.xbias.NPS) v(xdut.xbias.NGS) v(xdut.xbias.NLS) v(xdut.xreplica.TAP) v(xdut.xlo.SINK)
+.save i(VDD) v(IFP) v(IFN) v(RFP) v(RFN) v(xdut.EP) v(xdut.EN) v(xdut.xgm.SP) v(xdut.xgm.SN) v(xdut.VGCM)
+.save v(xdut.VBN) v(xdut.VBT) v(xdut.VBTL) v(xdut.xbias.NPS) v(xdut.xbias.NGS) v(xdut.xbias.NLS)
+.save v(xdut.xreplica.SINK) v(xdut.xreplica.VBTD) v(xdut.xreplica.KD) v(xdut.xlo.SINK)
+.save v(xdut.xlo.T1) v(xdut.xlo.G1) v(xdut.xlo.NR) v(xdut.xlo.RS)
+.save i(Vc1) i(Vc2) i(Vc3) i(Vc4) v(C1) v(E1) v(C2) v(E2) v(C3) v(E3) v(C4) v(E4)
 
 * Integrate with the trapezoidal rule at trtol 10, which needs about a third
 * fewer time points than gear. A mismatch sample's offset then moves by up to
@@ -37,10 +71,10 @@ Cifn IFN 0 1p
 * read up to 4 mV higher.
 .option method=trap trtol=10
 
-* Stop 0.95 us after the reference arrives. VBQ and the quad bases settle with a
-* time constant near 50 ns, which leaves the figures within 0.02% and 1.2 mV of
-* their final values.
-.tran 50p {0.95u + iref_delay_ns*1n} 0 50p
+* Stop 1.45 us after the reference last arrives. The tails wait for VBQ and
+* the LO tail follows them, which leaves the supply current within 1% of its
+* final value at tt and 2% at slow_cold.
+.tran 50p {iref_on + 1.43u + min(1, iref_pause_ns)*(1.041u + iref_pause_ns*1n)} 0 50p
 
 .control
 run
@@ -71,16 +105,23 @@ let m1_vds_min_v = min(vds_p_min, vds_n_min)
 echo "m1_vds_min_v = $&m1_vds_min_v"
 
 * Largest voltage across an lv device over the whole run
-set lv_pairs = ( xdut.ep xdut.en rfp rfn xdut.xgm.sp xdut.xgm.sn xdut.vbn xdut.vgcm )
-set lv_pairs = ( $lv_pairs xdut.xbias.nps xdut.xbias.ngs xdut.xbias.nls xdut.xreplica.tap xdut.xlo.sink )
-set lv_pairs = ( $lv_pairs xdut.ep,xdut.xgm.sp xdut.en,xdut.xgm.sn rfp,xdut.xgm.sp rfn,xdut.xgm.sn )
-set lv_pairs = ( $lv_pairs xdut.ep,rfp xdut.en,rfn xdut.xgm.sp,xdut.vbn xdut.xgm.sn,xdut.vbn )
-set lv_pairs = ( $lv_pairs xdut.xbias.nps,xdut.vbn xdut.vgcm,xdut.xbias.ngs xdut.xbias.ngs,xdut.vbn )
-set lv_pairs = ( $lv_pairs xdut.xbias.nls,xdut.vbn xdut.xreplica.tap,xdut.vbn xdut.xlo.sink,xdut.vbn )
+.include benches/lv_pairs.inc
 let lv_pair_max_v = 0
 foreach pair $lv_pairs
   let lv_pair_max_v = max(lv_pair_max_v, vecmax(abs(v($pair))))
 end
 echo "lv_pair_max_v = $&lv_pair_max_v"
+
+* Largest quad VCE while the device carries over 10 uA an instance
+let vce_on_max_v = 0
+let quad_current_max = 0
+foreach device 1 2 3 4
+  let conducting = i(Vc$device) gt 10u
+  let vce_on_max_v = max(vce_on_max_v, vecmax(conducting*(v(C$device) - v(E$device))))
+  let quad_current_max = max(quad_current_max, vecmax(i(Vc$device)))
+end
+if quad_current_max gt 10u
+  echo "vce_on_max_v = $&vce_on_max_v"
+end
 .endc
 .end

@@ -15,13 +15,15 @@ Rrfn RFSN RFN 25 noisy=0
 * LO from a balanced 50 ohm source, stepped to its crest at 1 us
 * The coupling caps in the LO buffer are open at DC, so a DC level at the LO pins
 * alone would leave both quad bases at VBQ. The operating point is therefore the
-* end of a transient, in which the bias settles with the LO balanced and a 50 ps
-* step to the crest then reaches the bases through the coupling caps.
+* end of a transient, in which the bias settles with the LO balanced and a 250 ps
+* step to the crest then reaches the bases through the coupling caps. With the
+* two-stage LO buffer, a 50 ps step stopped the transient at fast_hot (timestep
+* too small in a quad device at the step's start).
 Itimer 0 TIMER 1u
 Ctimer TIMER 0 1p
 Vcrest CREST 0 {2*sqrt(0.2*pow(10, lo_dbm/10))}
 Vstate STATE 0 1
-Blo LOSP LOSN V = v(CREST) * v(STATE) * min(max((v(TIMER) - 1)/50e-6, 0), 1)
+Blo LOSP LOSN V = v(CREST) * v(STATE) * min(max((v(TIMER) - 1)/250e-6, 0), 1)
 Rlop LOSP LOP 50
 Rlon LOSN LON 50
 

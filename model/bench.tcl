@@ -20,6 +20,7 @@ namespace eval model {
     variable window 1e-6
     variable rank 11
     variable balanced_code 32
+    variable typical_alo 0.40
 }
 
 source [file join $model::root benches tones.tcl]
@@ -275,6 +276,35 @@ proc model::pair_deck {title header netlist} {
     }
     set body [join [lrange [split $body \n] 1 end] \n]
     return "[deck_start $title $header $netlist]$body"
+}
+
+# Three mixers at -3, 0 and +3 dBm of LO, for the LO amplitude
+proc model::lo_deck {title header netlist} {
+    variable root
+    set handle [open [file join $root benches lo.sp]]
+    set body [read $handle]
+    close $handle
+    set include ".include cells/mixer.spice\n"
+    if {[string first $include $body] < 0} {
+        error "benches/lo.sp has no '[string trim $include]'"
+    }
+    set body [string map [list $include ""] $body]
+    set body [join [lrange [split $body \n] 1 end] \n]
+    return "[deck_start $title $header $netlist]$body"
+}
+
+# A figure that a deck printed as "name = number"
+proc model::log_figure {path name} {
+    set handle [open $path]
+    set log [read $handle]
+    close $handle
+    if {![regexp -line "^$name = (\\S+)\\s*\$" $log -> value]} {
+        error "$path prints no $name"
+    }
+    if {![finite $value]} {
+        error "$path: $name is '$value', not a number"
+    }
+    return $value
 }
 
 # Transconductor sweep and trim table, nominal devices
@@ -783,6 +813,7 @@ proc model::sigmas_only {} {
 
 proc model::main {} {
     variable root
+    variable typical_alo
     variable samples
     variable draw_seed
     variable rank
@@ -804,11 +835,19 @@ proc model::main {} {
 
     # With sigmas_only set, the block copies of the corner alone, for the sigmas
     if {[sigmas_only]} {
-        puts "model: block copies at $corner"
-        simulate [write_mismatch_decks [file join $folder corner] corner \
-            [dict get $headers corner_mismatch] $netlist]
+        puts "model: block copies and LO amplitude at $corner"
+        set lo [file join $folder corner lo]
+        write_file [file join $lo deck.sp] [lo_deck "LO amplitude, corner" [dict get $headers corner] $netlist]
+        simulate [list $lo {*}[write_mismatch_decks [file join $folder corner] corner \
+            [dict get $headers corner_mismatch] $netlist]]
         set sigmas [mismatch_sigmas [file join $folder corner] $temperature]
+        set alo_low [log_figure [file join $lo deck.log] a_lo_low_v]
+        if {$alo_low <= 0} {
+            error "LO amplitude at -3 dBm is $alo_low V"
+        }
         puts [format "sigma_dvbe_mv = %.4f" [expr {1e3 * [dict get $sigmas dvbe]}]]
+        puts [format "a_lo_low_v = %.4f" $alo_low]
+        puts [format "sigma_dvbe_low_lo_mv = %.4f" [expr {1e3 * [dict get $sigmas dvbe] * $typical_alo / $alo_low}]]
         puts [format "sigma_dr_pct = %.4f" [expr {100.0 * [dict get $sigmas dr]}]]
         puts [format "sigma_dgm_pct = %.4f" [expr {100.0 * [dict get $sigmas dgm]}]]
         return

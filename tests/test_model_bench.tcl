@@ -187,6 +187,20 @@ check pair_lo_saved [regexp -line {^\.save v\(xa\.BP\) v\(xa\.BN\)} $pair] 1
 check pair_no_own_include [regexp -line {^\.include cells/mixer\.spice$} $pair] 0
 check pair_title [string match "\* Pair\n*" $pair] 1
 
+puts "lo deck: the committed deck loses its own include"
+set lo [model::lo_deck "LO" "* header" /cells.spice]
+check lo_no_own_include [regexp -line {^\.include cells/mixer\.spice$} $lo] 0
+check lo_netlist [regexp -line {^\.include /cells\.spice$} $lo] 1
+check lo_title [string match "\* LO\n*" $lo] 1
+
+puts "log figures: read by name, garbled or absent refused"
+model::write_file [file join $scratch figures.log] "a_lo_v = 0.4012\nxa_lo_low_v = 9\na_lo_low_v = 0.3815\na_lo_low_v_extra = 7"
+check log_low [model::log_figure [file join $scratch figures.log] a_lo_low_v] 0.3815 1e-9
+check log_nominal [model::log_figure [file join $scratch figures.log] a_lo_v] 0.4012 1e-9
+model::write_file [file join $scratch nan.log] "a_lo_low_v = nan"
+must_fail log_nan {model::log_figure [file join $scratch nan.log] a_lo_low_v} "*is 'nan', not a number"
+must_fail log_absent {model::log_figure [file join $scratch figures.log] a_lo_high_v} "*prints no a_lo_high_v"
+
 puts "tables: a garbled or missing table is refused"
 model::write_file [file join $scratch table.dat] " v-sweep ip\n 0.0 1e-3\n 1.0 inf"
 must_fail table_inf {model::read_columns [file join $scratch table.dat]} "*'inf' is not a number*"
