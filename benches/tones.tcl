@@ -297,6 +297,12 @@ proc tones::main {arguments} {
         puts stderr "tones: $message"
         exit 1
     }
+
+    # Leave out the differential IM2 of a single run, which at the bench's
+    # tolerances is numerical noise
+    if {$mode eq "twotone" && [llength $tables] == 1} {
+        set figures [dict remove $figures im2_diff_uv im2_diff_re_uv im2_diff_im_uv im2_diff_deg iip2_diff_dbm]
+    }
     dict for {name value} $figures {
         puts [format "%s = %.4f" $name $value]
     }

@@ -196,6 +196,31 @@ check odd_magnitude_swapped $figures im2_odd_uv 2.0 0.01
 set figures [tones::twotone $upright]
 check one_run_sum $figures im2_diff_uv [expr {hypot(6 * cos(0.349066) + 2 * cos(1.745329), 6 * sin(0.349066) + 2 * sin(1.745329))}] 0.01
 
+puts "twotone: the command prints no differential IM2 from one run, and prints it from two"
+proc printed {arguments} {
+    global here
+    set figures [dict create]
+    foreach line [split [exec tclsh [file join $here .. benches tones.tcl] {*}$arguments] "\n"] {
+        lassign [split $line =] name value
+        dict set figures [string trim $name] [string trim $value]
+    }
+    return $figures
+}
+set one [printed [list twotone [file join $scratch even_odd_up.dat]]]
+foreach key {im2_diff_uv im2_diff_deg iip2_diff_dbm} {
+    if {[dict exists $one $key]} {
+        incr failed
+        lappend misses one_run_$key
+        puts "FAIL one_run_$key: printed from one run"
+    } else {
+        incr passed
+        puts "pass one_run_$key: left out"
+    }
+}
+check one_run_gain_kept $one cg_db [dict get [tones::twotone $upright] cg_db] 0.001
+set two [printed [list twotone [file join $scratch even_odd_up.dat] [file join $scratch even_odd_down.dat]]]
+check two_runs_im2 $two im2_diff_uv 6.0 0.01
+
 puts "twotone: a second run that is not inverted, or on another window, is refused"
 must_fail not_inverted {tones::twotone $upright $upright} "*not carry the inverted RF drive*"
 set longer [tones::read_table [polarity_case even_odd_long -1 6e-6 20 2e-6 100 40001]]
