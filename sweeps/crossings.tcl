@@ -3,8 +3,8 @@
 
 set config sweeps/crossings.toml
 set out build/crossings
-set jobs 3
-set benches {trim gain idle}
+set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : 3}]
+set benches {trim gain idle twotone}
 if {$argc > 0} {
     set benches $argv
 }
