@@ -25,7 +25,7 @@ XRG GO VSS VSS rppd w=0.5u l=192u                     $ 100 kohm, GO passes the 
 * Tail reference
 XMKA VBTD VBP VDD VDD sg13_hv_pmos w=0.4u l=2u        $ 0.5 uA, 1% of the tails before the release
 XMTS TSRC VBP VDD VDD sg13_hv_pmos w=40u l=2u ng=4    $ 50 uA, one VBP unit
-XMTR TSRC GO VBTD VSS sg13_hv_nmos w=16u l=2u         $ release switch, long so that it leaks little at 125 C
+XMTR TSRC GO VBTD VSS sg13_hv_nmos w=8u l=2u          $ release switch, long so that it leaks little at 125 C
 XMNT VBTD VBTD VSS VSS sg13_lv_nmos w=24u l=1u ng=4   $ one VBN unit
 XRT VBTD VBT VSS rppd w=1u l=19u                      $ 5 kohm into the tails' gates, about 40 ns
 XRL VBT VBTL VSS rppd w=1u l=38u                      $ 10 kohm, the LO tail follows after VBQ has come down
@@ -41,6 +41,7 @@ XKC KILL IREF KD VSS sg13_hv_nmos w=20u l=1u          $ cascode at the density o
 XKD KD VBN VSS VSS sg13_lv_nmos w=48u l=1u ng=8       $ two VBN units, override the pull-up
 XMK VBQ KILL VSS VSS sg13_hv_nmos w=4u l=0.5u         $ sinks the 120 uA that the ramp injects
 XMTD VBT KILL VSS VSS sg13_hv_nmos w=20u l=0.5u       $ empties the tails' gates
+XMLD VBTL KILL VSS VSS sg13_hv_nmos w=1u l=2u         $ and more slowly the LO tail's, so its drains lift the bases less
 
 * Decoupling
 XC VBQ VSS cap_cmim w=44u l=44u                       $ 3 pF, keeps LO kickback off VBQ and slows its rise
