@@ -161,3 +161,58 @@ Planted fault caught by one set of draws only
 ----------------------------------------------
 
 The planted fault ``quad_units_lumped`` lumps each quad device's eight instances into one with m=8, so they share one mismatch draw. It was caught by the row on the trim's improvement at tt, which fell from 30.9 to 8.4 dB (limit 10 dB) with the 40 copies in one deck. With the copies split into four decks the same fault gave a pair offset sigma of 3.36 mV and an improvement of 11.9 dB (model, whose instance without mismatch reads 0.001 µV of differential IM2), and passed, so the catch had rested on one set of draws. The fault now fails the project's row ``switch_offset_sigma``: the trim's range of at least 1% covers the balance at 2.2 sigma only while a pair's VBE offset sigma stays within 2.0 mV at the typical LO amplitude, against 1.37 mV for the circuit and 3.36 mV under the fault (``signoff run signoff/mixer.toml --only faults``, whose fault run was read and whose clean-design rerun was stopped).
+
+Quad conducted above BVCEO at power-up
+--------------------------------------
+
+With the supply ramped at fast_hot and 125 °C, one quad instance carried over 10 µA at a collector-emitter voltage of up to 2.59 V (idle bench with a sense copy of each quad device, extracted core), against the 1.4 V minimum BVCEO of npn13G2. The tails came up with VBN within tens of nanoseconds and held the emitters near VSS, while the clamp held VBQ until VLOCM passed 0.6 V. When VBQ rose, the bases drove a quad whose collectors still sat at VDD.
+
+The tails now follow VBQ. The replica holds the tail reference at 1% until a copy of its diode conducts, that is until VBQ, delayed as the bases are, has charged to its level, and only then lets it ramp to full current. The attempts below led there. Each figure is the largest VCE while a device carries over 10 µA an instance, from scratch runs of the idle bench at fast_hot (extracted core) unless named.
+
+1. A release that copies the diode current through a PMOS mirror, with the replica's sink still on VBN, read 2.42 V. The hv PMOS that fed the tail reference leaked enough at 125 °C to hold the tails at a fifth of their current while VBQ charged, and the LO swing charged the emitter nodes in pulses of 20 µA an instance.
+2. A hard hold, a release switch and the LO tail on the released line read 2.47 V. The quad still charged the emitter nodes as VBQ rose, about 12 µA an instance at 13 mV/ns. A 3 pF decoupling capacitor on VBQ halves that slope.
+3. With VBQ already at its final level, the tails' ramp crossed 1.4 V between about 0.16 and 0.4 mA, at any ramp speed: the collectors fall only with the current, and the emitters sit one small VBE below the bases. Part of the replica's sink now follows the tails, so VBQ comes down as the tails come up and the emitters stay high while the current is small (1.44 V before, 1.30 V after, with two of three units; half the sink in the final circuit).
+4. The release came while the bases still lagged VBQ by 0.14 V through their 10 kΩ bias resistors (1.44 V). The detector now sees VBQ through the same delay.
+5. With the reference taken away, the tails fell over 70 ns while VBQ stayed up, and the quad passed through the same region backwards (1.59 V). A fall is safe only when it is fast, since the collectors then lag behind. KILL now follows VBN through a sensing device, and pulls the tails' gates to VSS within nanoseconds.
+6. With the reference 300 ns late the release fired at once (2.60 V), because REL started low with no bias to pull it up. A weak pull-up now holds it high.
+
+Emitters above 1.32 V before the tails' release
+-----------------------------------------------
+
+With the replica's sink following the tails, the emitters rose to 1.41 V at fast_hot and -40 °C before the release, since the quad carried almost no current while VBQ sat at its level without sink (scratch runs of the idle bench, extracted core). A cascode on the sink, added to match its drain to the reference, first had its gate on VLOCM, which charges slowly, so the sink stayed off however it was split. The cascode's gate now sits on IREF, and half the sink stays on VBN, which holds VBQ lower before the release. The largest emitter level is then 1.28 V on power-up, and 1.31 V when the reference goes and the LO buffer's drains rise through the coupling capacitors into the bases.
+
+Operating point lost with the release detector
+----------------------------------------------
+
+With the first release detector, the gain and two-tone decks no longer found their DC operating point at tt and slow_cold: gmin and source stepping failed and ngspice fell back to a transient operating point (scratch runs, extracted core). The detector's copy of the replica diode pulled its node REL down against a pull-up of 6 µA while it wanted 50 µA, so it sat in hard saturation, and the inverter after it switched GO with a gain of several hundred. The copy now feeds a PMOS diode, which keeps it out of saturation, and a mirror of its current develops GO across 100 kΩ, a soft decision. Dynamic gmin stepping then completes at every corner and at fast_hot at -40 °C. The copy now carries the diode's full 50 µA into TAP, which lifts VBQ by about 0.1 V and lowers the quad's average VCE to 0.67 V at tt.
+
+Idle window too short once the tails wait for VBQ
+-------------------------------------------------
+
+With the release, the tails and the LO tail reach their current some 300 ns after the reference at slow_cold, where they used to follow it within tens of nanoseconds. At 0.95 µs after the reference the supply current read 4.77 mA at slow_cold against 5.49 mA after 2.95 µs, and 5.24 against 5.59 mA at tt (scratch runs of the idle bench, extracted core). The idle bench then stopped 1.45 µs after the reference, within 1% at tt and 2% at slow_cold, for about 1.5 times the CPU of the old run (its runs changed again, see the note on CI's time below). A release at a lower threshold or a faster ramp settles sooner but leaves less margin under BVCEO at the start of the ramp.
+
+LO buffer did not limit at -3 dBm
+---------------------------------
+
+A single hv pair could not limit at -3 dBm at 125 °C, because the hv NMOS reaches a gm/ID of only about 15 /V there and a wider pair adds drain capacitance. A first two-stage cut (preamplifier of 120 µm at 1.0 mA, limiting pair of 160 µm at 1.8 mA) read 0.947 at fast_hot for A_LO at -3 dBm over 0 dBm (``lo`` bench, extracted core). About ten resizings then stalled near 0.967, because charge on the limiting pair's common source adds a current that grows with the LO drive. A smaller pair (100 µm) and a smaller cascode (10 µA/µm) fixed it. Taking the cascode's gate from VLOCM through a resistor pulled VLOCM down by up to 0.11 V, and a cascode replica at half the cascode's density left the sink 50 mV under VBN, both replaced by a PMOS-fed replica at 12.5 µA/µm. With the preamplifier's sink on the released tail line, its common source coupled into that line at twice the LO rate (ratios 0.972 and 1.030 at tt), so its gate now has a 10 kΩ and 2.4 pF filter. The two stages invert the LO, so the limiting pair's gates are crossed.
+
+Noise deck stopped at fast_hot with the two-stage LO buffer
+-----------------------------------------------------------
+
+With the new LO buffer, the noise deck's 50 ps step of the LO pins to their crest stopped its transient at fast_hot with "timestep too small" in a quad device. The step is now 250 ps.
+
+Quad above BVCEO after a short reference dropout
+------------------------------------------------
+
+With IREF away for 30 ns and back, the supply up, a quad instance carried 10 to 12.6 µA at up to 2.17 V at fast_hot and 125 °C (scratch runs of the idle bench, extracted core), while the 400 ns pause of the project's row read 1.38 V. KILL clamps VBQ within the dropout, and when the reference returns VBQ recharges from about 0.35 V with the tails at their hold level. At 125 °C the release switch's leakage adds to the 1% keep-alive, the hold lifts the tails to about 10 µA an instance, and the emitters sit far below the collectors until VBQ is up. Three attempts:
+
+1. KILL now also empties the LO tail's gate, through a weak device so that its drains lift the bases less. The LO had kept swinging the bases through the dropout. 2.17 V became 1.98 V.
+2. A hold of 2.5% in place of 1%, to keep the emitters higher: 2.08 V, since the tails then carry more while the collectors are high.
+3. A narrower release switch (8 µm) and 4.2 pF in place of 3 pF on VBQ, to cut the leakage and the emitters' charging current: 1.97 V.
+
+The short dropout stays a listed miss. A pull-down that holds the tail reference at its 1% level against the switch's leakage, driven by the inverse of GO, is the next step.
+
+CI took 59 minutes with the transition rows
+-------------------------------------------
+
+The rows on the quad's VCE and on the lv pairs through the bias transitions brought the idle bench to 79 runs, each a supply ramp of 1.45 µs or, with a pause of the reference, of up to 2.9 µs. The CI run recorded for commit 4e4e128 took 3525 s on 8 cores, against a bound of 25 minutes. The idle bench alone took 178 CPU minutes at tt (``signoff sim signoff/mixer.toml idle --corner tt``, 24 min 46 s on 8 cores), 120 of them in the 30 offset samples, which ran the whole power-up although they read only the settled state. The runs of the operating point (supply current and offset samples) now start from the DC operating point with the supply and the reference up and stop after 300 ns, which leaves the supply current 0.4% above its value after 3 µs (the old deck read it 0.7% low) and a sample's offset within 0.002 mV. The pause runs start there too. A transition is followed for 800 ns after the reference last arrives, in place of 1.43 µs: in runs of 1.43 µs at every corner, at -40 and 125 °C, the VCE's peak came at most 570 ns after the last arrival, and later than 700 ns the VCE lay at least 0.28 V under it and falling. A run through a transition prints its VCE figure only when its last 100 LO periods lie 50 mV under the peak, so a slower release fails the row in place of passing unseen. The deck also moved to reltol 1e-3, which took a third off its CPU time and moved the figures by under 0.1 mV (peaks) and 0.002 mV (offset). The idle bench at tt then took 44.9 CPU minutes (7 min 49 s on 8 cores, with the pause at 300 ns; it now starts at 150 ns, which moved the pause figures by under 2 mV in scratch runs at tt, slow_cold and fast_hot), with the same figures within 1.2 mV, except the 30 ns pause at 125 °C, which read 1.425 V in place of 1.412 V since it now starts from the settled operating point, and the supply current 1.1% higher (scratch runs and ``signoff sim``, extracted core).
