@@ -81,15 +81,17 @@ Xq4 C4S B4 E4 0 npn13G2
 .option method=trap trtol=10 reltol=1e-3
 
 * Stop times
-* From the operating point the run stops after 300 ns, which leaves the
-* supply current 0.4% above its value after 3 us and a sample's offset within
-* 0.002 mV of it (tt, extracted core). A transition is followed for 800 ns
-* after the reference last arrives. In scratch runs of 1.43 us at every corner,
-* at -40 and 125 C, the quad's largest VCE came at most 570 ns after the last
-* arrival, its largest VCE later than 700 ns lay at least 0.28 V lower and
-* falling, and the lv pairs' envelope stayed within 2 mV of its settled level
-* from 500 ns on.
-.tran 50p {ramp*(iref_delay_ns*1n + 820n) + (1 - ramp)*(min(1, iref_pause_ns)*(991n + iref_pause_ns*1n) + (1 - min(1, iref_pause_ns))*300n)} 0 50p
+* From the operating point the run stops after 250 ns, which leaves the
+* supply current 0.5% above its value after 3 us and a sample's offset within
+* 0.003 mV of it (tt, extracted core). A transition is followed for 800 ns
+* after the reference last arrives, and a supply ramp with the reference on
+* time for 600 ns. In scratch runs of 1.43 us at every corner, at -40 and
+* 125 C, the quad's largest VCE came at most 340 ns after the reference on a
+* ramp and at most 570 ns after it when late or back from a pause, its largest
+* VCE later than 500 and 700 ns lay at least 0.28 V lower and falling, and the
+* lv pairs' envelope stayed within 2 mV of its settled level from 500 ns on.
+* With the reference absent the figures equalled those of 1.45 us runs.
+.tran 50p {ramp*(iref_delay_ns*1n + 620n + 200n*min(1, iref_delay_ns)) + (1 - ramp)*(min(1, iref_pause_ns)*(991n + iref_pause_ns*1n) + (1 - min(1, iref_pause_ns))*250n)} 0 50p
 
 .control
 run
