@@ -1,7 +1,7 @@
 Crossings of the ranges
 =======================
 
-The locked corners pair slow MOS with cold and low supply, and fast MOS with hot and high supply. The supply (2.375 to 2.625 V) and temperature (-40 to 125 °C) ranges also allow the other combinations, and the passives (res, cap and hbt) can sit at the opposite extreme of the MOS. ``make crossings`` runs the shortest benches of each block (trim for the core, gain and idle for the whole mixer) at twelve such crossings, outside CI, through ``sweeps/crossings.toml``. Every figure below is from the schematic.
+The locked corners pair slow MOS with cold and low supply, and fast MOS with hot and high supply. The supply (2.375 to 2.625 V) and temperature (-40 to 125 °C) ranges also allow the other combinations, and the passives (res, cap and hbt) can sit at the opposite extreme of the MOS. ``make crossings`` runs the shortest benches of each block (trim for the core, gain, idle and two-tone for the whole mixer) at twelve such crossings, outside CI, through ``sweeps/crossings.toml``. Every figure below simulates the switching core from its extracted layout and the other blocks from their schematics.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -55,7 +55,7 @@ The locked corners pair slow MOS with cold and low supply, and fast MOS with hot
 Results
 -------
 
-The trim and gain figures come from ``make crossings`` on 2026-12-24 with eight instances per quad device. The idle figures come from the same target run earlier that day on the first circuit, with four instances per quad device. The idle bench has not been run at the crossings with eight instances, and that item stays in ``signoff/pending``. With half the current density the emitters sit 19 to 27 mV higher (a hand estimate from the npn13G2 model card), which moves the largest lv terminal-pair voltage and the minimum M1 drain-source voltage by about that much.
+The figures come from ``make crossings`` on 2026-12-25 with the released tails and the two-stage LO buffer. The trim, gain and two-tone runs used the circuit of commit 7a63834, and the idle runs that of commit a8be3d9, which adds a weak pull-down on the LO tail's gate and narrows the release switch from 16 to 8 µm. The trim, gain and two-tone benches were not run again on a8be3d9. The idle bench's runs at 125 °C were started by hand with the same ``signoff sim`` command that the sweep gives (``signoff sim sweeps/crossings.toml idle --corner ... --at temp=125 --samples 0 -j 4 --out build/crossings/idle.125``), so that both temperature groups ran side by side, and the idle figures were read from each run's log. The idle runs used the idle deck of commit a8be3d9, which followed each bias transition for 1.43 µs; the committed deck follows the supply ramp for 600 ns and the other transitions for 800 ns, and was not run at the crossings.
 
 .. list-table:: Worst figure over the twelve crossings
    :header-rows: 1
@@ -64,10 +64,26 @@ The trim and gain figures come from ``make crossings`` on 2026-12-24 with eight 
      - Limit
      - Worst
      - Where
-   * - Conversion gain, -40 dBm (eight instances)
+   * - Conversion gain, -40 dBm
      - at least 8 dB
-     - 10.34 dB
+     - 10.56 dB
      - slow_bcs_hot_low
+   * - Conversion gain, -20 dBm per tone
+     - at least 8 dB
+     - 10.52 dB
+     - slow_bcs_hot_low
+   * - IIP3
+     - at least -5 dBm
+     - +6.64 dBm
+     - fast_cold
+   * - Single-ended IIP2, no mismatch
+     - at least +18 dBm
+     - +29.3 dBm
+     - fast_wcs_cold_high
+   * - Peak npn13G2 VCE, -20 dBm per tone
+     - at most 1.3 V
+     - 1.036 V
+     - slow_bcs_cold_high
    * - Largest trim step
      - at most 0.05%
      - 0.0447%
@@ -76,31 +92,55 @@ The trim and gain figures come from ``make crossings`` on 2026-12-24 with eight 
      - at least ±1%
      - +1.256%, -1.135%
      - slow_hot
-   * - Largest sg13_lv terminal-pair voltage, LO at -3 and +3 dBm (four instances)
+   * - Largest sg13_lv terminal-pair voltage, -20 dBm per tone
      - at most 1.32 V
-     - 1.042 V
-     - slow_bcs_cold_high, +3 dBm
-   * - The same with IREF absent (four instances)
+     - 1.242 V
+     - fast_cold
+   * - Largest sg13_lv terminal-pair voltage, supply ramp, LO at -3 and +3 dBm
      - at most 1.32 V
-     - 1.204 V
-     - several cold crossings
-   * - The same with IREF 300 ns late (four instances)
+     - 1.3231 V, missed
+     - slow_bcs_cold_high, -3 dBm
+   * - The same with IREF absent
      - at most 1.32 V
-     - 1.205 V
+     - 0.477 V
+     - slow_hot
+   * - The same with IREF 300 ns late
+     - at most 1.32 V
+     - 1.292 V
      - slow_bcs_cold_high
-   * - Supply current (four instances)
+   * - The same with IREF away for 30 or 400 ns
+     - at most 1.32 V
+     - 1.3394 V, missed
+     - slow_bcs_hot_high
+   * - Largest npn13G2 VCE while carrying over 10 µA an instance, supply ramp
+     - at most 1.4 V
+     - 1.383 V
+     - fast_wcs_hot_high, +3 dBm
+   * - The same with IREF 300 ns late
+     - at most 1.4 V
+     - 1.3994 V
+     - fast_wcs_hot_high
+   * - The same with IREF away for 400 ns
+     - at most 1.4 V
+     - 1.395 V
+     - fast_wcs_hot_high
+   * - The same with IREF away for 30 ns
+     - at most 1.4 V
+     - 1.921 V, missed
+     - fast_wcs_hot_high
+   * - Supply current
      - at most 8 mA at tt
-     - 4.74 mA
-     - slow_bcs_hot_high, +3 dBm
-   * - Average quad collector-emitter voltage (four instances)
+     - 5.64 mA
+     - fast_cold
+   * - Average quad collector-emitter voltage
      - near 0.85 V
-     - 0.75 to 1.04 V
+     - 0.55 to 0.80 V
      - fast_wcs_cold_low, slow_bcs_hot_high
-   * - Minimum M1 drain-source voltage, bias on (four instances)
+   * - Minimum M1 drain-source voltage, bias on
      - above 0.15 V
-     - 0.341 V
+     - 0.529 V
      - slow_hot, -3 dBm
 
-No block stopped working and no figure passed its limit at a crossing. The average quad VCE reaches 1.04 V where the passives sit at bcs with a high supply, above the 0.73 to 0.96 V of the locked corners. The peak VCE is judged by the twotone bench, which was not run at the crossings.
+The supply current in the table is the largest of the crossings, where the specification judges it at tt alone. Three figures miss at a crossing and stay listed in ``signoff/pending``. Before the tails' release the emitters sit about 88 mV above TAP, which takes the sg13_lv drains 3 mV over 1.32 V at slow_bcs_cold_high, and the LO buffer's drains lift the bases when the reference goes, which takes them 19 mV over at slow_bcs_hot_high. A reference dropout of 30 ns leaves the quad above BVCEO while it conducts, as at fast_hot (design failures, Quad above BVCEO after a short reference dropout). The quad's VCE while it conducts with the reference late comes within 1 mV of 1.4 V at fast_wcs_hot_high.
 
-With IREF absent the mixer still draws 0.23 to 0.31 mA at the crossings, and at -40 °C the quad's emitters do not fall fully to VSS (M1 drain-source up to 0.18 V). No limit is passed, but the path of that current has not been traced.
+The average quad VCE now runs 0.55 to 0.80 V, lower than before the replica's sink was matched to its reference and half of it put on the released line. At fast_wcs_cold_low, where it is lowest, the single-ended IIP2 is +29.4 dBm and the gain 12.6 dB.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit was drawn. Each finding of that review (1 to 11) is a concrete failing case, worked from the kit's model cards without simulation. The first circuit was then measured (12 to 16), and the change to eight quad instances that followed was reviewed in the same way, with four transients of its own at fast_hot (17 to 19). The table keeps each finding, its fix and the test or run that now covers it. Where the cover is a part not built yet, or the fault is still open, the table says so.
+The plan was reviewed against the specification before any circuit was drawn. Each finding of that review (1 to 11) is a concrete failing case, worked from the kit's model cards without simulation. The first circuit was then measured (12 to 16), and the change to eight quad instances that followed was reviewed in the same way, with four transients of its own at fast_hot (17 to 19). A review of the drawn core, the model and the circuit measured the landed mixer in scratch runs (20 to 34). The table keeps those of its findings that the circuit has answered so far, 20 to 23 and 32; the others are open work on the model bench, the layout and the model. The release circuit and the two-stage LO buffer that answer 20 to 22 were then reviewed in the same way, with scratch runs of the idle bench (35 and 36). The table keeps each finding, its fix and the test or run that now covers it. Where the cover is a part not built yet, or the fault is still open, the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ The plan was reviewed against the specification before any circuit was drawn. Ea
      - The model row runs without samples, so its header loads the nominal sections, where npn13G2 has no area draw and rppd no mismatch. Every Monte Carlo copy is then identical and the IIP2 is infinite. The same header cannot run the typical corner that picks the code.
      - high
      - The model command writes its own headers from the corner's settings, and fails on a zero sigma.
-     - Not covered yet: the model bench is not built (listed in ``signoff/pending``).
+     - The model bench writes its headers, with the _mismatch sections for its block copies. Its test gives the copies a nominal header, which must fail on the zero sigma.
    * - 3
      - The CPU budget did not close. Two trim arrays of 126 switches and 126 resistors make every transient four to six times slower, and the model's own transistor runs take its whole budget.
      - high
      - Each trim bit is one rppd with m = 2^k and one switch of scaled width in the schematic. The model's samples run in one ngspice session.
-     - CI prints the run time of every bench and of the whole run. A whole run on 2026-12-23 took 61 CPU minutes and 8 minutes on 8 cores, with the idle bench (63 runs) the largest part. The model part is not built yet.
+     - CI prints the run time of every bench and of the whole run (see finding 19 for the model bench).
    * - 4
      - With IREF absent or late at 2.625 V every mirror is off, the replica's sink sees the full supply, and leakage alone splits 2.6 V between M1 and the quad.
      - high
@@ -36,17 +36,17 @@ The plan was reviewed against the specification before any circuit was drawn. Ea
      - Under the kit's mismatch set the untrimmed 5th-percentile IIP2 is already +63 to +67 dBm, so the trimmed row passes with no trim, a fixed code or a reversed trim.
      - medium
      - The model bench prints the untrimmed figure beside the trimmed one, and a goal holds the improvement at 10 dB or more.
-     - Not covered yet: the model bench and its goal are not built.
+     - The model bench prints the 5th percentile with every code at 32 beside the trimmed one, and the rows ``trim_improvement_tt`` and ``trim_improvement`` (with its goal) hold the improvement. The model's trimmed figure is its own quantisation floor (finding 24), so these rows do not yet judge the trim against the transistors, and no planted fault turns the trim.
    * - 6
      - The model took the transistor gain as an input and was then compared with the same figure, so the agreement row passed by construction.
      - medium
      - The model's gain is built from block parameters alone, and the transistor gain is only the reference.
-     - Not covered yet: the model bench is not built.
+     - The model bench builds its gain from block parameters and compares it with the transistors' in ``model_agreement``. No test gives it a transistor gain 2 dB off.
    * - 7
      - The second-order coefficient had two sources that disagree by about 35 dB, because the tail sinks block the transconductor's common-mode IM2.
      - medium
      - The model takes α2' only from the whole mixer's single-ended IIP2. The resolution of each deck is shown with the RF off.
-     - The twotone deck at tt was run once outside CI with the RF off (rf_dbm at -300) on 2026-12-23, schematic. The 3 MHz floor on IFP and IFN was 3.3 µV (-109.7 dBV), against an IM2 of 112 µV and 105 µV (-79.0 and -79.6 dBV) with -20 dBm per tone, so the floor lies 30 dB under the IM2. The model part is not built yet.
+     - The twotone deck at tt was run once outside CI with the RF off (rf_dbm at -300) on 2026-12-23, schematic. The 3 MHz floor on IFP and IFN was 3.3 µV (-109.7 dBV), against an IM2 of 112 µV and 105 µV (-79.0 and -79.6 dBV) with -20 dBm per tone, so the floor lies 30 dB under the IM2. The model bench prints the single-ended IIP2 from which it takes α2', an input and not a comparison (finding 26).
    * - 8
      - At -20 dBm per tone, an IIP3 of -4 dBm costs 0.7 to 0.9 dB of gain, which left no margin over 8 dB in the function rows.
      - medium
@@ -61,12 +61,12 @@ The plan was reviewed against the specification before any circuit was drawn. Ea
      - The mismatch budget left out that the kit's area draw scales RE as well as IS, so the switching term is 0.52% and the trim range covers 2.2σ, not 2.8σ.
      - medium
      - Budget corrected. If the transistor Monte Carlo shows more, each quad device goes to eight instances.
-     - The offset sigma row (30 samples at tt). The model's printed sigmas are not built yet.
+     - The offset sigma row (30 samples at tt), the model bench's printed sigmas and the row ``switch_offset_sigma``.
    * - 11
      - The model picks the trim code with the corner's VBE offsets, which hides their drift with temperature. A sample with 0.80% quad imbalance at typical has 0.60% at slow_cold, so the held code leaves 0.20% and the trim gains 9.5 dB, while a bench that trims at the corner's offsets reports 20 dB.
      - medium
      - The model bench must run its mismatch draw at typical as well, and scale each sample's normalized draws by the typical sigmas for the code and by the corner's sigmas for the held run.
-     - Not covered yet: the model bench is not built. The rule stands in its row of ``signoff/pending``.
+     - The model bench, which scales each sample's draws by the typical sigmas for the code and by the corner's for the held run. No test checks that scaling (finding 25).
    * - 12
      - The trim cannot reach the natural imbalance. On the first circuit at tt, 16 seeded samples gave a differential IM2 of 0.5 to 16.5 µV at code 32, while the trim's half span was 1.1 to 1.2 µV.
      - high
@@ -81,7 +81,7 @@ The plan was reviewed against the specification before any circuit was drawn. Ea
      - The mismatch budget missed the quad's own mechanism, and a 1.7 mV VBE shift gave five times the duty-cycle term.
      - high
      - Budget by device parameter from one-device shifts on the fine deck (IS, RE, junction capacitances, thermal and base resistance, and the whole area draw), recorded with the run that made it.
-     - The differential IM2 records. The model's terms are not built yet.
+     - The differential IM2 records. The model has no term for the quad's own mechanism yet (finding 24).
    * - 15
      - The twotone deck's differential floor is about 10 µV at the default tolerances, above the trim's whole effect. At reltol 1e-6 it falls to 0.81 µV and stays at 0.80 µV at 1e-7, so it is not numerical: an odd-order product (4 × 870 − 873 − 3 × 868 MHz) lands exactly at 3 MHz.
      - high
@@ -96,7 +96,7 @@ The plan was reviewed against the specification before any circuit was drawn. Ea
      - The two quad mechanisms that cancel at tt with eight instances do not cancel at fast_hot. One device at +5% area gave 0.29 µV at -162° there against 0.21 µV at -26° at tt. For a sample dominated by that device, a code chosen at tt and held at fast_hot leaves 0.45 µV against 0.29 µV untrimmed, 3.7 dB worse.
      - high
      - None in this circuit. The differential IIP2 at these levels stays more than 25 dB above +55 dBm with the code held. The model must carry both mechanisms with their corner dependence.
-     - Not covered yet: the model bench is not built, and one-device shifts at the corners are not a make target.
+     - Not covered yet: the model carries no term for the quad's own response (finding 24), and one-device shifts at the corners are not a make target.
    * - 18
      - The first CI guard on seeded samples (natural IM2 at code 32 at most 0.5 µV) did not involve the trim, and its limit had no tie to the specification, so it could fail a working trim and pass a broken one.
      - medium
@@ -105,5 +105,41 @@ The plan was reviewed against the specification before any circuit was drawn. Ea
    * - 19
      - Each fine run is two transients in series, 18 to 23 minutes under load, and five such runs would push CI past 20 minutes on 8 cores.
      - medium
-     - Fixed. CI runs no fine deck. The trim reach comes from the paired deck in the model bench at reltol 1e-4, about 4 CPU minutes per corner, and the idle bench was halved. The model bench's mismatch copies run as four decks of ten, and its planted fault fails a row read from a run of those copies alone, so it no longer reruns the whole bench. CI on a clean clone took 14 min 51 s on 8 cores (commit 6ce9cc4).
+     - Fixed. CI runs no fine deck. The trim reach comes from the paired deck in the model bench at reltol 1e-4, about 4 CPU minutes per corner, and the idle bench was halved. The model bench's mismatch copies run as four decks of ten, and its planted fault fails a row read from a run of those copies alone, so it no longer reruns the whole bench. CI on a clean clone took 14 min 51 s on 8 cores (commit 6ce9cc4). The rows on the bias transitions then brought it to 58 min 45 s (commit 4e4e128). With the idle deck's settled runs started from the operating point and its transitions followed for 600 or 800 ns, it took 33 min 31 s (commit f8618ad) and then 10 min 41 s (commit 9b36c90), each on a clean clone on 8 cores.
      - CI prints every bench's run time and the wall time of the whole run.
+   * - 20
+     - The quad conducted far above BVCEO at power-up. At fast_hot with IREF present, one quad instance carried 54 µA at 2.48 V, because the tails came up with VBN and held the emitters near VSS while the clamp still held VBQ, and the bases then rose into a quad whose collectors sat at VDD.
+     - high
+     - The replica releases the tails (VBT) and the LO buffer's tail (VBTL) from 1% only once a copy of its diode conducts, that is once VBQ, delayed as the bases are, has charged. Half of its sink follows the tails, so VBQ comes down as they come up. When the reference goes, KILL follows VBN and empties the tails' gates within nanoseconds. See the design failures for the six attempts.
+     - Rows ``quad_vce_power_up``, ``quad_vce_late_reference`` and ``quad_vce_reference_pause``: the largest VCE of a sense copy of each quad device while it carries over 10 µA an instance, at most 1.4 V, -40 and 125 °C at every corner. Row ``lv_pair_reference_pause`` for the lv devices in the same runs.
+   * - 21
+     - The LO buffer did not limit at the low end of the LO range: 0.304 V at -3 dBm against 0.353 V at 0 dBm at fast_hot.
+     - medium
+     - A preamplifier ahead of the limiting pair, whose gates then sit on the preamplifier's drains. A_LO changes by under 3% from -3 to +3 dBm at every corner.
+     - Rows ``lo_limiting_low`` and ``lo_limiting_high`` (``lo`` bench, three mixers at -3, 0 and +3 dBm), and ``switch_offset_sigma_low_lo``, which refers the pair offset sigma to A_LO at -3 dBm.
+   * - 22
+     - The LO tail cascode XMC sat in triode at every corner, because its gate shared VLOCM with the pair.
+     - medium
+     - XMC takes its gate from a replica of the tail inside the buffer, and the limiting pair's common source sits higher. Its drain-source voltage is at least 0.31 V against a saturation voltage of 0.21 V at slow_cold.
+     - The ``lo`` bench prints ``xmc_vds_min_v`` and ``xmc_vgs_max_v`` at every corner.
+   * - 23
+     - The replica's sink XMS carried 178 to 191 µA against 150 µA, because its drain sat at TAP and the reference's at VBN.
+     - low
+     - A cascode at the density of the bias's own cascode, with its gate on IREF, holds the sinks' drain at VBN.
+     - The idle bench's ``vce_avg_v`` at every corner and crossing.
+   * - 32
+     - The standard two-tone deck printed a differential IM2 that was numerical noise (14.1 µV at fast_cold, where the fine deck read 0.26 µV).
+     - low
+     - The tone script leaves the differential IM2 out when it reads a single run. The fine deck, with its inverted run, still prints it.
+     - The tone script's tests (one run prints no differential IM2, two runs do).
+   * - 35
+     - A reference dropout of 30 ns with the supply up put a quad instance at 2.17 V while it carried 12.6 µA at fast_hot and 125 °C. KILL clamped VBQ, and on the reference's return VBQ recharged while the LO still swung the bases and the tails sat at their hold level.
+     - high
+     - Partly fixed. KILL also empties the LO tail's gate, and the release switch is narrower, which brings the case to 1.99 V on the deck that followed the supply ramp and to 2.03 V on the committed deck, which starts from the operating point. The rest comes from the switch's leakage at 125 °C, which lifts the hold (design failures, three attempts).
+     - Row ``quad_vce_reference_pause`` at 30 and 400 ns, listed in ``signoff/pending`` while the 30 ns case misses.
+   * - 36
+     - Before the release the emitters reached 1.3213 V at ss MOS, bcs passives, -40 °C and 2.625 V, because they sit about 88 mV above TAP while the quad carries 1% of its current. The crossings run after it also found 1.3394 V at the same crossing at 125 °C when the reference goes, as the LO buffer's drains lift the bases.
+     - medium
+     - Not fixed. A larger hold raises the quad's current while its collectors are high (case 35), and more of the sink on VBN lowers the margin under BVCEO during the ramp.
+     - ``make crossings`` (idle bench at the crossings), recorded in Crossings of the ranges and listed in ``signoff/pending``.
+

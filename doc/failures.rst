@@ -217,4 +217,4 @@ CI took 59 minutes with the transition rows
 
 The rows on the quad's VCE and on the lv pairs through the bias transitions brought the idle bench to 79 runs, each a supply ramp of 1.45 µs or, with a pause of the reference, of up to 2.9 µs. The CI run recorded for commit 4e4e128 took 3525 s on 8 cores, against a bound of 25 minutes. The idle bench alone took 178 CPU minutes at tt (``signoff sim signoff/mixer.toml idle --corner tt``, 24 min 46 s on 8 cores), 120 of them in the 30 offset samples, which ran the whole power-up although they read only the settled state. The runs of the operating point (supply current and offset samples) now start from the DC operating point with the supply and the reference up and stop after 250 ns, which leaves the supply current 0.5% above its value after 3 µs (the old deck read it 0.7% low) and a sample's offset within 0.003 mV. The pause runs start there too, with the pause at 150 ns. A transition is followed for 800 ns after the reference last arrives when it comes late or back from a pause, and for 600 ns on a supply ramp with the reference on time: in runs of 1.43 µs at every corner, at -40 and 125 °C, the VCE's peak came at most 340 ns after the reference on such a ramp and at most 570 ns after it otherwise, and later than 500 and 700 ns the VCE lay at least 0.28 V under the peak and falling. A run through a transition prints its VCE figure only when its last 100 LO periods lie 50 mV under the peak, so a slower release fails the row in place of passing unseen. The deck also moved to reltol 1e-3, which took a third off its CPU time and moved the figures by under 0.1 mV (peaks) and 0.002 mV (offset). The power-up row now takes the LO at +3 dBm, where the peak is highest at every corner and temperature, and so shares its runs with the lv pairs' row. The idle bench at tt then took 36.2 CPU minutes (6 min 42 s on 8 cores), with the figures within 2 mV of the old deck's under the same conditions, except the 30 ns pause at 125 °C, which read 1.426 V in place of 1.412 V since it now starts from the settled operating point, and the supply current 1.2% higher (scratch runs and ``signoff sim``, extracted core).
 
-A first cut of these changes (operating point stopped at 300 ns, pause at 300 ns, 800 ns after every transition) brought CI on a clean clone of commit f8618ad to 33 min 31 s, with the idle bench at 116 CPU minutes over 85 runs. What remains is the model bench, whose paired deck at each corner (two copies of the mixer, 1.5 µs at reltol 1e-4 with gear) took 20 to 21 minutes among the other runs and starts only after the offset samples, and whose runs at slow_cold and fast_hot each repeat the same two-tone deck at tt.
+A first cut of these changes (operating point stopped at 300 ns, pause at 300 ns, 800 ns after every transition) brought CI on a clean clone of commit f8618ad to 33 min 31 s, with the idle bench at 116 CPU minutes over 85 runs. In that run the model bench's paired deck at each corner (two copies of the mixer, 1.5 µs at reltol 1e-4 with gear) took 20 to 21 minutes among the other runs and started only after the offset samples, and its runs at slow_cold and fast_hot each repeated the same two-tone deck at tt. With the operating point stopped at 250 ns, the supply ramps followed for 600 ns and the power-up row on the lv pairs' runs (six fewer runs), CI on a clean clone of commit 9b36c90 took 10 min 41 s, with the idle bench at 28.8 CPU minutes over 79 runs and the spec check at 580 s. The shorter runs explain only part of that difference, and the cause of the rest was not established. The CPU minutes are each run's time from its deck to the last line of its log, so they grow when the machine is shared. The model bench still repeats the two-tone deck at tt in its runs at the other corners.

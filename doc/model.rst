@@ -63,7 +63,7 @@ The bench prints the 5th percentile (the 11th lowest of 200) of the differential
 Figures
 -------
 
-The table gives the model bench's figures from the run of ``.ci/run`` on a clean clone of commit 6ce9cc4 on 2026-12-24, with the core extracted.
+The table gives the model bench's figures from the run of ``.ci/run`` on a clean clone of commit 9b36c90 on 2026-12-25, with the core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -73,44 +73,44 @@ The table gives the model bench's figures from the run of ``.ci/run`` on a clean
      - slow_cold
      - fast_hot
    * - IIP2 after trim, 5th percentile (11th lowest of 200)
-     - +114.8 dBm
-     - +96.2 dBm
-     - +89.7 dBm
+     - +111.7 dBm
+     - +91.3 dBm
+     - +88.8 dBm
    * - IIP2 with every code at 32, 5th percentile
-     - +84.1 dBm
-     - +88.7 dBm
-     - +80.0 dBm
+     - +80.8 dBm
+     - +83.0 dBm
+     - +78.1 dBm
    * - Improvement by the trim
-     - 30.7 dB
-     - 7.5 dB
-     - 9.7 dB
+     - 30.9 dB
+     - 8.3 dB
+     - 10.8 dB
    * - Gain of the model, and of the transistors at -20 dBm per tone
-     - 11.52, 11.54 dB
-     - 12.38, 12.37 dB
-     - 10.40, 10.40 dB
+     - 11.70, 11.77 dB
+     - 12.51, 12.59 dB
+     - 10.58, 10.66 dB
    * - Single-ended IIP2 of the model, and of the transistors
-     - +34.3, +34.4 dBm
-     - +36.3, +36.3 dBm
-     - +33.6, +33.8 dBm
+     - +31.0, +31.1 dBm
+     - +30.8, +30.9 dBm
+     - +31.3, +31.5 dBm
    * - :math:`g_m`, :math:`\alpha_3'`, :math:`\alpha_2'`
-     - 8.54 mS, -1.77 /V², 0.038 /V
-     - 8.62 mS, -1.47 /V², 0.031 /V
-     - 8.25 mS, -2.00 /V², 0.041 /V
+     - 8.72 mS, -1.85 /V², 0.056 /V
+     - 8.76 mS, -1.46 /V², 0.058 /V
+     - 8.41 mS, -2.08 /V², 0.054 /V
    * - :math:`\varphi_2`, :math:`A_{LO}`, :math:`R_L`
-     - 14.4°, 0.400 V, 701 Ω
-     - 16.7°, 0.433 V, 763 Ω
-     - 15.1°, 0.356 V, 644 Ω
+     - 44.1°, 0.400 V, 701 Ω
+     - 53.1°, 0.422 V, 763 Ω
+     - 35.5°, 0.374 V, 644 Ω
    * - :math:`\sigma(\Delta V)`, :math:`\sigma(\Delta R)`, :math:`\sigma(\Delta g_m)`
      - 1.37 mV, 0.066%, 0.012%
      - 1.07 mV, 0.066%, 0.012%
      - 1.82 mV, 0.066%, 0.010%
 
-The specification's limit of +55 dBm holds at every corner even with every code at 32. The improvement holds only at tt, where the code is chosen. The switches' VBE offsets follow the saturation-current ratios of the quad devices and so scale with absolute temperature, and the LO amplitude moves with the corner, while the trim's resistor ratio stays fixed, so the code chosen at tt over-corrects at slow_cold and under-corrects at fast_hot. The project's own row on the improvement at tt is met, and the stretch row and goal at every corner are listed as unmet.
+The specification's limit of +55 dBm holds at every corner even with every code at 32. The improvement reaches 10 dB at tt, where the code is chosen, and just reaches it at fast_hot (10.8 dB), but not at slow_cold (8.3 dB). The switches' VBE offsets follow the saturation-current ratios of the quad devices and so scale with absolute temperature, and the LO amplitude moves with the corner, while the trim's resistor ratio stays fixed, so the code chosen at tt over-corrects at slow_cold and under-corrects at fast_hot. The project's own row on the improvement at tt is met, and the stretch row and goal at every corner are listed as unmet.
 
 Comparison with the transistors
 -------------------------------
 
-``make model-compare`` on 2026-12-24 gave the table below (paired deck at reltol 1e-5, model bench at every corner, extracted core, no mismatch for the half span). The transistors' trimmed IIP2 is projected from each seeded sample's phasor at code 32 (differential IM2 records, schematic, fine two-tone deck) and was not simulated.
+``make model-compare`` on 2026-12-24 gave the table below (paired deck at reltol 1e-5, model bench at every corner, extracted core, no mismatch for the half span). It ran on the circuit of that day, before the two-stage LO buffer and the released tails, and was not run again on the present circuit, whose half spans in the CI run above are 1.978 µV (transistors) and 2.092 µV (model) at tt. The transistors' trimmed IIP2 is projected from each seeded sample's phasor at code 32 (differential IM2 records, schematic, fine two-tone deck) and was not simulated.
 
 .. list-table::
    :header-rows: 1
@@ -164,9 +164,9 @@ Comparison with the transistors
      -
      -
 
-The CI row ``trim_vector_magnitude`` compares the model's half span of the trim (codes 0 and 63, no mismatch) with the transistors' from the paired deck in the same bench run, at the configuration's reltol of 1e-4. It reads 1.84 dB at tt, 0.50 dB at slow_cold and 2.40 dB at fast_hot, so it misses at fast_hot. The phase needs the paired deck at reltol 1e-5 and is compared by ``make model-compare`` (see the differential IM2 records for the deck's accuracy).
+The CI row ``trim_vector_magnitude`` compares the model's half span of the trim (codes 0 and 63, no mismatch) with the transistors' from the paired deck in the same bench run, at the configuration's reltol of 1e-4. In the CI run above it reads 0.49 dB at tt, 0.51 dB at slow_cold and 1.54 dB at fast_hot, so it is met at every corner (on the circuit before the two-stage LO buffer it read 2.40 dB at fast_hot and missed). The phase needs the paired deck at reltol 1e-5 and is compared by ``make model-compare`` (see the differential IM2 records for the deck's accuracy).
 
-The model passes the whole single-ended IM2 at the outputs through the loads, since it takes :math:`\alpha_2'` from the single-ended IIP2, while the transistors' trim reaches about 82% of it at tt. So the model's half span is too large, more so at fast_hot, and the part of the single-ended IM2 that the trim does not scale has not been identified.
+The model passes the whole single-ended IM2 at the outputs through the loads, since it takes :math:`\alpha_2'` from the single-ended IIP2, while the transistors' trim reached about 82% of it at tt in the comparison above. So the model's half span was too large there, more so at fast_hot (in the CI run above it is 6% too large at tt and 19% at fast_hot, and 6% too small at slow_cold), and the part of the single-ended IM2 that the trim does not scale has not been identified.
 
 The model's median IIP2 with every code at 32 at tt is +94.2 dBm against +91.5 dBm for the 12 seeded transistor samples (schematic, fine two-tone deck), and its 5th to 95th percentile spans +84.3 to +113.2 dBm against +80.2 to +108.5 dBm for the transistor samples. The model's trimmed median of about +120 dBm is not confirmed by the transistors, whose best codes project to a median of +100.5 dBm, because every natural IM2 mechanism in the model lies on the trim's line while the transistor samples' natural IM2 lies about 20° off it (the budget by device parameter in the differential IM2 records shows that the quad's own mechanisms, which the model leaves out, nearly cancel with eight instances but do not vanish). A sample-by-sample comparison from each seed's offsets has not been run.
 

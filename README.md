@@ -4,52 +4,64 @@ This IP is a double-balanced downconversion mixer for the direct-conversion 868 
 
 ```
   RFP, RFN ──► mixer_gm ──── EP, EN ────► mixer_core ──── IFP, IFN ──► 1 pF each
-                 ▲ VGCM, VBN               ▲ BP, BN   ▲ TRIM5..TRIM0
+                 ▲ VGCM, VBT               ▲ BP, BN   ▲ TRIM5..TRIM0
   LOP, LON ──► mixer_lo_buffer ────────────┘
-                 ▲ VLOCM, VBN, VBQ
+                 ▲ VLOCM, VBTL, VBQ
   IREF ──────► mixer_bias ──── VBN, VBP, VGCM, VLOCM
-                 └──────────► mixer_replica ──── VBQ
+    └──────────► mixer_replica ──── VBQ, VBT, VBTL
 ```
 
-The replica sets the quad's base level to VBE plus 0.46 times the collector level, so the quad's collector-emitter voltage stays near 0.85 V while the supply and the load drop move. When IREF is absent, a clamp in the replica holds the quad bases at VSS, so no sg13_lv device sees more than 1.32 V.
+The replica sets the quad's base level to VBE plus 0.46 times the collector level, so the quad's collector-emitter voltage takes about half of the spread of the supply and the load drop. It also releases the bias of the transconductor's tails (VBT) and of the LO buffer's tail (VBTL). Both stay at 1% of their current until a copy of the replica's diode conducts, that is until VBQ has charged to its level, and then ramp up while VBQ comes down with them, so the quad carries over 10 µA an instance only with less than 1.4 V across it, over the supply ramp, a late reference and a 400 ns pause of it. A dropout of IREF of 30 ns still breaks this at 125 °C, at tt and fast_hot (listed in `signoff/pending`). When IREF is absent, a clamp in the replica holds the quad bases at VSS and turns the tails off within nanoseconds.
+
+The LO buffer is two stages: a preamplifier and a limiting pair with a cascoded tail, so the amplitude at the quad bases stays within 3% over -3 to +3 dBm of LO.
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone of commit 6ce9cc4 on 2026-12-24, with an empty HOME and no shared folder beside it (exit 0, SIGNOFF OPEN for mixer and SIGNOFF PASS for mixer_core, 14 min 51 s on 8 cores; a second run on a clean clone of commit 3de6cb0, after the model bench's mismatch decks were written in one place, gave the same figure in every row in 14 min 59 s), at the locked corners tt (27 °C, 2.5 V), slow_cold (ss, -40 °C, 2.375 V) and fast_hot (ff, 125 °C, 2.625 V). Every bench simulates the switching core from its extracted layout (capacitance only, see `doc/layout.rst`) and the other blocks from their schematics. signoff's table labels these rows "on the schematic", although each run's netlist holds the extracted core. The model rows come from the Verilog-A model (`doc/model.rst`), whose parameters the model bench measures on the same netlists at the same corner. `doc/layout.rst` gives the schematic figure beside the extracted one for each row that the specification judges on the extracted core, and `doc/datasheet.rst` is the datasheet.
+The figures below come from the run of `.ci/run` on a clean clone of commit 9b36c90 on 2026-12-25, with an empty HOME and no shared folder beside it (exit 0, SIGNOFF OPEN for mixer and SIGNOFF PASS for mixer_core, 10 min 41 s on 8 cores), at the locked corners tt (27 °C, 2.5 V), slow_cold (ss, -40 °C, 2.375 V) and fast_hot (ff, 125 °C, 2.625 V). Every bench simulates the switching core from its extracted layout (capacitance only, see `doc/layout.rst`) and the other blocks from their schematics. signoff's table labels these rows "on the schematic", although each run's netlist holds the extracted core. The model rows come from the Verilog-A model (`doc/model.rst`), whose parameters the model bench measures on the same netlists at the same corner. `doc/layout.rst` gives the schematic figure beside the extracted one for each row that the specification judges on the extracted core, `doc/crossings.rst` gives the shortest benches at the crossings of the supply, temperature and process ranges, and `doc/datasheet.rst` is the datasheet.
 
 ![Drawn switching core](doc/mixer_core.png)
 
 | Row | Limit | Worst | Corner | View |
 |---|---|---|---|---|
-| Conversion gain, -40 dBm | at least 8 dB | 10.44 dB | fast_hot | extracted core |
-| Conversion gain, -20 dBm per tone (function) | at least 8 dB | 10.40 dB | fast_hot | extracted core |
-| Single-ended IIP2, no mismatch | at least +18 dBm | +33.8 dBm | fast_hot | extracted core |
-| IIP3 | at least -5 dBm | +6.5 dBm | tt | extracted core |
-| Peak npn13G2 VCE, -20 dBm per tone | at most 1.3 V | 1.213 V | fast_hot | extracted core |
+| Conversion gain, -40 dBm | at least 8 dB | 10.70 dB | fast_hot | extracted core |
+| Conversion gain, -20 dBm per tone (function) | at least 8 dB | 10.65 dB | fast_hot | extracted core |
+| Single-ended IIP2, no mismatch | at least +18 dBm | +30.6 dBm | slow_cold | extracted core |
+| IIP3 | at least -5 dBm | +7.0 dBm | fast_hot | extracted core |
+| Peak npn13G2 VCE, -20 dBm per tone | at most 1.3 V | 1.014 V | fast_hot | extracted core |
 | Trim step | at most 0.05% | 0.0440% | tt | extracted core (also in the core's own configuration) |
 | Trim range up and down | at least ±1% | +1.274%, -1.150% | slow_cold | extracted core |
-| Supply current | at most 8 mA | 4.67 mA | tt | extracted core |
-| IIP2 after trim, 5th percentile of 200 samples, code chosen at tt and held | at least +55 dBm | +89.7 dBm | fast_hot | model |
-| Model gain against the transistors | within 1 dB | 0.016 dB | tt | model against extracted core |
-| Output offset sigma before trim (stretch) | at most 5 mV | 2.13 mV | tt, 30 samples | extracted core |
-| DSB noise figure, an estimate from .noise (stretch) | at most 12 dB | 17.5 dB, missed | fast_hot | extracted core |
+| Supply current | at most 8 mA | 5.62 mA | tt | extracted core |
+| IIP2 after trim, 5th percentile of 200 samples, code chosen at tt and held | at least +55 dBm | +88.8 dBm | fast_hot | model |
+| Model gain against the transistors | within 1 dB | 0.075 dB | fast_hot | model against extracted core |
+| Output offset sigma before trim (stretch) | at most 5 mV | 1.55 mV | tt, 30 samples | extracted core |
+| DSB noise figure, an estimate from .noise (stretch) | at most 12 dB | 17.4 dB, missed | fast_hot | extracted core |
 
-The project adds rows of its own on the headroom of the sg13_lv devices, on the trim step at both ends of the temperature range, on the trim's reach and improvement, on the model's trim vector, and on the switching pairs' offset sigma that the trim's range must cover (a balance sigma of at most 0.45%, so that a range of 1% covers 2.2 sigma, is a pair offset sigma of 2.0 mV at the LO amplitude of 0.40 V). The planted fault `quad_units_lumped` (`tests/faults/`) lumps each quad device's eight instances into one with m=8, which shares one mismatch draw; in the CI run above it read 3.36 mV on that row and was caught.
+The project adds rows of its own on the headroom of the sg13_lv devices and of the quad through every transition of the bias, on the LO amplitude over the LO range, on the trim step at both ends of the temperature range, on the trim's reach and improvement, on the model's trim vector, and on the switching pairs' offset sigma that the trim's range must cover (a balance sigma of at most 0.45%, so that a range of 1% covers 2.2 sigma, is a pair offset sigma of 2.0 mV at the LO amplitude of 0.40 V). Two planted faults (`tests/faults/`) were caught in the CI run above. `quad_units_lumped` lumps each quad device's eight instances into one with m=8, which shares one mismatch draw; it read 3.36 mV on the pair offset row. `tails_on_reference` biases the tails from the reference again, so that they come up before VBQ; it read 1.581 V on the power-up VCE row at fast_hot and 125 °C.
 
 | Own row | Limit | Worst | Where |
 |---|---|---|---|
-| Largest sg13_lv terminal-pair voltage, supply ramped from 0 V, LO at -3 and +3 dBm, -40 and 125 °C | at most 1.32 V | 1.037 V | fast_hot, +3 dBm, -40 °C |
-| The same with IREF absent | at most 1.32 V | 1.204 V | fast_hot, -40 °C |
-| The same with IREF 300 ns after the supply | at most 1.32 V | 1.204 V | fast_hot, -40 °C |
-| The same with -20 dBm per tone | at most 1.32 V | 1.024 V | fast_hot |
+| Largest sg13_lv terminal-pair voltage, supply ramped from 0 V, LO at -3 and +3 dBm, -40 and 125 °C | at most 1.32 V | 1.280 V | fast_hot, -3 dBm, -40 °C |
+| The same with IREF absent | at most 1.32 V | 0.477 V | slow_cold, 125 °C |
+| The same with IREF 300 ns after the supply | at most 1.32 V | 1.246 V | fast_hot, -40 °C |
+| The same with IREF away for 30 or 400 ns, supply up | at most 1.32 V | 1.318 V | fast_hot, 125 °C |
+| The same with -20 dBm per tone | at most 1.32 V | 1.215 V | fast_hot |
+| Largest npn13G2 VCE while the device carries over 10 µA an instance, supply ramped from 0 V, LO at +3 dBm, -40 and 125 °C | at most 1.4 V | 1.365 V | fast_hot, 125 °C |
+| The same with IREF 300 ns after the supply | at most 1.4 V | 1.382 V | fast_hot, 125 °C |
+| The same with IREF away for 400 ns, supply up | at most 1.4 V | 1.378 V | fast_hot, 125 °C |
+| The same with IREF away for 30 ns, supply up | at most 1.4 V | 2.029 V, missed (1.426 V, missed, at tt) | fast_hot, 125 °C |
+| LO amplitude at the quad bases, -3 dBm of LO against 0 dBm | at least 0.95 | 0.973 | fast_hot |
+| LO amplitude at the quad bases, +3 dBm of LO against 0 dBm | at most 1.05 | 1.020 | fast_hot |
 | Trim step at -40 and 125 °C | at most 0.05% | 0.0447% | fast_hot, -40 °C |
-| Trim reach: half the change of the differential IM2 from code 0 to code 63, no mismatch, transistors (`benches/twotone_pair.sp`) | at least 0.6 µV | 1.002 µV | fast_hot |
-| Model's half span of the trim against the transistors' | within 2 dB | 2.40 dB, missed | fast_hot |
-| Improvement of the 5th-percentile IIP2 by the trim, model, code chosen and held at tt | at least 10 dB | 30.7 dB | tt |
-| The same with the code held at every corner (stretch row and goal) | at least 10 dB | 7.49 dB, missed | slow_cold |
+| Trim reach: half the change of the differential IM2 from code 0 to code 63, no mismatch, transistors (`benches/twotone_pair.sp`) | at least 0.6 µV | 1.476 µV | fast_hot |
+| Model's half span of the trim against the transistors' | within 2 dB | 1.54 dB | fast_hot |
+| Improvement of the 5th-percentile IIP2 by the trim, model, code chosen and held at tt | at least 10 dB | 30.9 dB | tt |
+| The same with the code held at every corner (stretch row and goal) | at least 10 dB | 8.30 dB, missed | slow_cold |
 | Sigma of a switching pair's VBE offset, 40 mismatch copies of the extracted core in the model bench's block runs (sigmas only) | at most 2.0 mV | 1.374 mV | tt |
+| The same referred to an LO amplitude of 0.40 V, LO at -3 dBm | at most 2.0 mV | 1.386 mV | tt |
 
-The trim reach limit is twice the sigma of the quad's share of the natural differential IM2 at tt (0.30 µV), so that the trim's half span covers about 95% of samples. The paired deck holds two copies of the mixer at codes 0 and 63 in one netlist, so their numerical errors cancel in the difference. With both copies at code 32 it reads zero, but only because the two copies are then identical, so that reading bounds nothing. Its error at reltol 1e-4 is read instead from variants of the deck (step limit, copies swapped) and from codes 0 to 32 plus 32 to 63 against 0 to 63: 0.03 to 0.09 µV and up to 4.3°, against 1.127 µV at reltol 1e-6 at tt (`doc/im2_records.rst`).
+The 30 ns dropout of IREF is the one transition that the bias does not survive: VBQ recharges from the clamp while the tails sit at their hold level, which leakage at 125 °C raises to about 10 µA an instance. It stays in `signoff/pending` with the three attempts that did not close it (`doc/failures.rst`), and the datasheet asks that IREF not drop out while the supply is up.
+
+The trim reach limit is twice the sigma of the quad's share of the natural differential IM2 at tt (0.30 µV), so that the trim's half span covers about 95% of samples. The paired deck holds two copies of the mixer at codes 0 and 63 in one netlist, so their numerical errors cancel in the difference. With both copies at code 32 it reads zero, but only because the two copies are then identical, so that reading bounds nothing. Its error at reltol 1e-4 is read instead from variants of the deck (step limit, copies swapped) and from codes 0 to 32 plus 32 to 63 against 0 to 63: 0.03 to 0.09 µV and up to 4.3°, against 1.127 µV at reltol 1e-6 at tt (`doc/im2_records.rst`, scratch runs on 2026-12-24 on the circuit before the two-stage LO buffer, whose half span read 1.129 µV at tt against 1.978 µV in the CI run above; the error was not read again on the present circuit).
 
 ### The model
 
@@ -57,14 +69,14 @@ The model (`model/mixer_model.va`, `make model`) holds the transconductor, a tan
 
 | Model figure (model bench, run above) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| IIP2 after trim, 5th percentile | +114.8 dBm | +96.2 dBm | +89.7 dBm |
-| IIP2 with every code at 32, 5th percentile | +84.1 dBm | +88.7 dBm | +80.0 dBm |
-| Improvement by the trim | 30.7 dB | 7.5 dB | 9.7 dB |
-| Model gain, transistor gain (-20 dBm per tone) | 11.52, 11.54 dB | 12.38, 12.37 dB | 10.40, 10.40 dB |
-| Half span of the trim, model and transistors | 1.395, 1.129 µV | 1.222, 1.153 µV | 1.321, 1.002 µV |
+| IIP2 after trim, 5th percentile | +111.7 dBm | +91.3 dBm | +88.8 dBm |
+| IIP2 with every code at 32, 5th percentile | +80.8 dBm | +83.0 dBm | +78.1 dBm |
+| Improvement by the trim | 30.9 dB | 8.3 dB | 10.8 dB |
+| Model gain, transistor gain (-20 dBm per tone) | 11.70, 11.77 dB | 12.51, 12.59 dB | 10.58, 10.66 dB |
+| Half span of the trim, model and transistors | 2.092, 1.978 µV | 2.336, 2.477 µV | 1.762, 1.476 µV |
 | Sigma of a pair's VBE offset, of the load ratio, of the transconductance ratio | 1.37 mV, 0.066%, 0.012% | 1.07 mV, 0.066%, 0.012% | 1.82 mV, 0.066%, 0.010% |
 
-Note that the specification's limit holds without the trim (+80.0 dBm at worst with every code at 32). Two findings limit what the model says about the trim. The code chosen at tt loses most of its effect at the other corners, because the switches' VBE offsets scale with absolute temperature while the trim's resistor ratio does not. And every natural IM2 mechanism in the model lies on the trim's line, while the transistor samples show their natural IM2 about 20° off it, so the model's trimmed figure at tt is optimistic. Both are in `signoff/pending` and `doc/failures.rst`, and `make model-compare` records the comparison with the transistors (`doc/model.rst`).
+Note that the specification's limit holds without the trim (+78.1 dBm at worst with every code at 32). Two findings limit what the model says about the trim. The code chosen at tt loses most of its effect at the other corners, because the switches' VBE offsets scale with absolute temperature while the trim's resistor ratio does not. And every natural IM2 mechanism in the model lies on the trim's line, while the transistor samples show their natural IM2 about 20° off it, so the model's trimmed figure at tt is optimistic. Both are in `signoff/pending` and `doc/failures.rst`, and `make model-compare` records the comparison with the transistors (`doc/model.rst`).
 
 ### Differential IM2 and the trim
 
@@ -119,7 +131,7 @@ Run the tests of the measurement scripts and then `signoff run` on every configu
 
     make test
 
-Three longer sweeps run outside CI and write their tables under `build/`. `make model-compare` runs the paired deck at reltol 1e-5 and the model bench at every corner and writes the comparison of the model with the transistors to `build/model_compare/report.md` (about an hour on 8 cores). `make datasheet` runs the datasheet's sweeps and draws its curves into `doc/` (13 min 30 s on 8 cores from an empty `build/datasheet` on 2026-12-24). `make trim-im2` records the trim vector at every corner and searches the best code of seeded mismatch samples at tt on the fine deck (`SAMPLES=N` sets their number, about an hour for 12 on 8 cores). `make crossings` runs the trim, gain and idle benches at the crossings of the supply, temperature and process ranges.
+Four longer sweeps run outside CI and write their tables under `build/`. `make model-compare` runs the paired deck at reltol 1e-5 and the model bench at every corner and writes the comparison of the model with the transistors to `build/model_compare/report.md` (about an hour on 8 cores). `make datasheet` runs the datasheet's sweeps and draws its curves into `doc/` (14 min on 8 cores from an empty `build/datasheet` on 2026-12-25). `make trim-im2` records the trim vector at every corner and searches the best code of seeded mismatch samples at tt on the fine deck (`SAMPLES=N` sets their number, about an hour for 12 on 8 cores). `make crossings` runs the trim, gain, idle and two-tone benches at the crossings of the supply, temperature and process ranges (`JOBS=N` sets the parallel runs, about an hour and a half on 8 cores).
 
 `.ci/run` installs the packages it needs, runs `make test`, and prints the time of each bench and of the whole run.
 
