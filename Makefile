@@ -46,6 +46,8 @@ unit:
 	tclsh tests/test_bench_times.tcl
 	tclsh tests/test_trim_im2.tcl
 	tclsh tests/test_model_bench.tcl
+	tclsh tests/test_model_session.tcl
+	tclsh tests/test_session_bugs.tcl
 	tclsh tests/test_model_compare.tcl
 	$(PYTHON) tests/test_rules.py
 	$(PYTHON) tests/test_lump_units.py
