@@ -34,9 +34,9 @@ $(EXTRACTED): $(GDS) layout/lump_units.py cells/mixer_core.spice
 rules: $(GDS)
 	$(PYTHON) layout/rules.py $(GDS) --layers Metal1,Metal2,Metal3,Metal4
 
-# Plot the drawn core for the documents
-plots: $(GDS)
-	$(PYTHON) layout/plot.py $(GDS) doc/mixer_core.png
+# Plot the drawn core and its quad for the documents
+plots: $(GDS) cells/mixer_core.spice
+	$(PYTHON) layout/plot.py $(GDS) cells/mixer_core.spice doc/mixer_core.png doc/mixer_core_quad.png
 
 # Run the measurement tests, the rule script, then every sign-off configuration
 test: all unit rules signoff
@@ -49,6 +49,7 @@ unit:
 	tclsh tests/test_model_compare.tcl
 	$(PYTHON) tests/test_rules.py
 	$(PYTHON) tests/test_lump_units.py
+	$(PYTHON) tests/test_plot.py
 
 # Run every configuration side by side, then print each log whole
 signoff:

@@ -16,6 +16,9 @@ Quad
 
 Each quad device is eight npn13G2 instances in a 4 by 8 array, with a ring of 28 dummy instances around it whose terminals are tied to VSS. The rows read 12344321, 34122143, 34122143 and 12344321, so every device has two instances in each row, its instances are symmetric about both axes of the array, and a gradient in any direction moves Q1 to Q4 alike. The PCells are placed at 5.8 by 6.21 µm so that their substrate rings overlap, and the rings are contacted all round and tied to VSS. Every N+ area of the quad is then within 2.1 µm of a substrate tie.
 
+.. image:: mixer_core_quad.png
+   :alt: Quad instances by device
+
 Each row carries six Metal3 tracks (IFP, IFN, EP, EN, BP, BN). The four rows use four different track orders, one for each symmetry of the double-balanced circuit (RF with IF exchanged, LO with IF exchanged, and both), so every coupling between two tracks appears on both sides of each symmetry. The collector tracks leave the array to the left, where two Metal4 straps take them up to the load lines. The emitter and base tracks leave to the right, where four Metal4 straps run down to the pins. A grounded Metal4 strap lies between the emitter straps and the base straps, so both emitters see the same LO coupling. No LO or RF wire crosses an IF wire.
 
 The collector and emitter tracks are 0.38 µm wide and carry at most 0.5 mA each (four instances of one pair in a row), which is 1.3 mA/µm. The kit's current density limits are given in its process specification, which was not read here, so these widths are not checked against them.
