@@ -5,7 +5,7 @@ PYTHON := $(or $(PYTHON_EXE),python3)
 GDS := build/layout/mixer_core.gds
 EXTRACTED := build/extracted/mixer_core_lumped.spice
 
-.PHONY: all model layout extract rules plots test unit signoff twotone clean
+.PHONY: all model layout extract rules plots test unit signoff tables tables-check twotone clean
 
 all: model layout extract
 
@@ -38,8 +38,8 @@ rules: $(GDS)
 plots: $(GDS)
 	$(PYTHON) layout/plot.py $(GDS) doc/mixer_core.png
 
-# Run the measurement tests, the rule script, then every sign-off configuration
-test: all unit rules signoff
+# Run the measurement tests, the rule script, every sign-off configuration, then compare the documents' tables
+test: all unit rules signoff tables-check
 
 unit:
 	tclsh tests/test_tones.tcl
@@ -49,6 +49,7 @@ unit:
 	tclsh tests/test_model_compare.tcl
 	$(PYTHON) tests/test_rules.py
 	$(PYTHON) tests/test_lump_units.py
+	python3 tests/test_tables.py
 
 # Run every configuration side by side, then print each log whole
 signoff:
@@ -64,6 +65,15 @@ signoff:
 		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; \
 	exit $$status
+
+# Write the documents' result tables from the last sign-off run, named by RUN
+tables:
+	@test -n "$(RUN)" || { echo 'tables: name the run, for example RUN="the CI run of commit 9b36c90 on 2026-12-25"'; exit 1; }
+	python3 doc/tables.py write build/signoff "$(RUN)"
+
+# Fail when a committed table differs from the last sign-off run
+tables-check:
+	python3 doc/tables.py check build/signoff
 
 # Shortest benches at the crossings of the ranges, outside CI
 .PHONY: crossings
