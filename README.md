@@ -165,7 +165,7 @@ Run the tests of the measurement scripts and then `signoff run` on every configu
 
     make test
 
-The comparison fails when a table differs from the run at the digits it shows. After a run that changes a figure, write the tables again from `build/signoff`, name the run, and commit the documents:
+The unit tests also run the model session on three samples of known draws through the compiled model and check the codes it chooses, the corner's trim table in the held run and the corner's sigmas against values worked out by hand. They apply each deliberate bug under `tests/bugs/` to a copy of the model bench, and the session test must fail on every copy. The comparison of the tables fails when a table differs from the run at the digits it shows. After a run that changes a figure, write the tables again from `build/signoff`, name the run, and commit the documents:
 
     make tables RUN="the CI run of commit 9b36c90 on 2026-12-25"
 
@@ -182,6 +182,6 @@ Four longer sweeps run outside CI and write their tables under `build/`. `make m
 | model/ | mixer_model.va (the Verilog-A model) and bench.tcl (the model bench) |
 | signoff/ | mixer.limits.toml and mixer_core.limits.toml (the locked copies), mixer.toml (the whole mixer), mixer_core.toml (the drawn core), pending |
 | sweeps/ | the configurations and scripts of the sweeps outside CI |
-| layout/ | core.py (draws the core), lump_units.py (prepares its extraction for the benches), rules.py (LU.b and wide-metal spacing), plot.py |
-| tests/ | tests of the measurement, sweep, layout and table scripts, and the planted faults under tests/faults/ |
+| layout/ | core.py (draws the core), lump_units.py (prepares its extraction for the benches), rules.py (LU.b and wide-metal spacing), plot.py (the core and quad plots) |
+| tests/ | tests of the measurement, sweep, layout and table scripts and of the model session, the planted faults under tests/faults/, and the deliberate session bugs under tests/bugs/ |
 | doc/ | datasheet.rst and its plots, model.rst, layout.rst (the drawn core), design_review.rst, failures.rst, im2_records.rst (the differential IM2 records), crossings.rst, and tables.py, which writes the result tables from a sign-off run |
