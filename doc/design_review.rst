@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit was drawn. Each finding of that review (1 to 11) is a concrete failing case, worked from the kit's model cards without simulation. The first circuit was then measured (12 to 16), and the change to eight quad instances that followed was reviewed in the same way, with four transients of its own at fast_hot (17 to 19). A review of the drawn core, the model and the circuit measured the landed mixer in scratch runs (20 to 34). The table keeps those of its findings that the circuit has answered so far, 20 to 23 and 32; the others are open work on the model bench, the layout and the model. The release circuit and the two-stage LO buffer that answer 20 to 22 were then reviewed in the same way, with scratch runs of the idle bench (35 and 36). The table keeps each finding, its fix and the test or run that now covers it. Where the cover is a part not built yet, or the fault is still open, the table says so.
+The plan was reviewed against the specification before any circuit was drawn. Each finding of that review (1 to 11) is a concrete failing case, worked from the kit's model cards without simulation. The first circuit was then measured (12 to 16), and the change to eight quad instances that followed was reviewed in the same way, with four transients of its own at fast_hot (17 to 19). A review of the drawn core, the model and the circuit measured the landed mixer in scratch runs (20 to 34). The table keeps its findings on the bias, the LO buffer, the model bench, the documents and the plots (20 to 27 and 31 to 33). The others (28 to 30 and 34) are open work on the layout. The release circuit and the two-stage LO buffer that answer 20 to 22 were then reviewed in the same way, with scratch runs of the idle bench (35 and 36). The table keeps each finding, its fix and the test or run that now covers it. Where the cover is a part not built yet, or the fault is still open, the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -127,6 +127,31 @@ The plan was reviewed against the specification before any circuit was drawn. Ea
      - low
      - A cascode at the density of the bias's own cascode, with its gate on IREF, holds the sinks' drain at VBN.
      - The idle bench's ``vce_avg_v`` at every corner and crossing.
+   * - 24
+     - The model's trimmed IIP2 is its own quantisation floor. Every mismatch term of the model multiplies one second-order current with one phase, so every natural IM2 mechanism lies on the trim's line. One quad device at +5% area gives the model 0.23 µV within 1° of the trim's vector at tt, against 0.21 µV at -26° on the transistors, and the extracted core's own IM2 without mismatch is absent from the model.
+     - high
+     - Open. The model has no term yet for the quad's own response to a device's area draw or for the drawn layout's systematic IM2. The datasheet and the README name the model's trimmed figure at tt as its quantisation floor, and the datasheet gives the IIP2 after trim as the least over the corners with the code held.
+     - The comparison of the model with the transistor samples, sample by sample, is not run yet (``model_samples`` in ``signoff/pending``).
+   * - 25
+     - The model bench's session logic had no test. With two edits (the held code reads the typical trim table, and the corner's samples are scaled by the typical sigmas) its 78 tests still passed.
+     - high
+     - A session of three samples with known draws runs through the compiled model. The typical and corner parameters are equal, the corner's trim table lies 0.3% above the typical one, and the corner's sigmas are twice the typical ones, so each chosen code and each IM2 ratio to the nominal instance has a value worked out by hand.
+     - ``make unit`` runs the session test (codes 22, 32 and 37, held ratios 2.33, 1 and 0.33, ratios at code 32 of 3.67, 1 and -0.33) and applies the two edits as deliberate test bugs under ``tests/bugs/`` to a copy of the bench. Each copy must fail the session test, and both do (3 and 4 of its 10 checks).
+   * - 26
+     - Two checks could not fail. The row ``trim_improvement_tt`` reads the model's trimmed floor (finding 24), and the model's single-ended IIP2 matches the transistors' by construction, since α2' is computed from it.
+     - medium
+     - The single-ended IIP2 is named as the model's input in every table that shows it. ``trim_improvement_tt`` stays, and the datasheet says that at tt the trimmed figure is the floor, which also bounds the improvement there.
+     - The rows after finding 24, not built yet.
+   * - 27
+     - The datasheet gave the model's floor (+114.8 dBm) as the typical IIP2 after trim, and a 5th percentile as a typical value. The model notes compared the transistors with an earlier model run, and the README and the datasheet gave one headroom row as 1.037 and 1.038 V.
+     - medium
+     - ``doc/tables.py`` writes every result table of the README, the datasheet and the model notes that holds CI figures from one sign-off run, and each table names its run. Figures from records outside CI are named by their record and run. The datasheet gives the IIP2 after trim as the least over the corners with the code held, beside the transistor record.
+     - ``make test`` ends with ``make tables-check``, which fails when a committed table differs from the run at the digits it shows. ``tests/test_tables.py`` tests the script.
+   * - 31
+     - The layout plot had no scale, legend, block or pin names, and the quad was 180 by 115 pixels, so its device pattern could not be seen.
+     - low
+     - ``make plots`` draws the core with axes in µm, a scale bar, the blocks and pins named from the layout, and a second plot of the quad in which each instance carries its device's name.
+     - Read. ``tests/test_plot.py`` tests the scale bar, the pin and block finding and the device names on small layouts.
    * - 32
      - The standard two-tone deck printed a differential IM2 that was numerical noise (14.1 µV at fast_cold, where the fine deck read 0.26 µV).
      - low
