@@ -1,4 +1,5 @@
 * Trim array, all codes in DC
+.include benches/trim_pins.inc
 
 * Core with the quad held off
 VDD VDD 0 {vdd}
@@ -6,12 +7,7 @@ Xcore VDD 0 IFP IFN 0 0 0 0 T5 T4 T3 T2 T1 T0 mixer_core
 
 * Code counter and pin levels
 Vcode CODE 0 0
-Bt5 T5 0 V = {vdd} * (floor((v(CODE) + 0.5)/32) - 2*floor((v(CODE) + 0.5)/64))
-Bt4 T4 0 V = {vdd} * (floor((v(CODE) + 0.5)/16) - 2*floor((v(CODE) + 0.5)/32))
-Bt3 T3 0 V = {vdd} * (floor((v(CODE) + 0.5)/8) - 2*floor((v(CODE) + 0.5)/16))
-Bt2 T2 0 V = {vdd} * (floor((v(CODE) + 0.5)/4) - 2*floor((v(CODE) + 0.5)/8))
-Bt1 T1 0 V = {vdd} * (floor((v(CODE) + 0.5)/2) - 2*floor((v(CODE) + 0.5)/4))
-Bt0 T0 0 V = {vdd} * (floor(v(CODE) + 0.5) - 2*floor((v(CODE) + 0.5)/2))
+Xtrim CODE T5 T4 T3 T2 T1 T0 trim_pins_swept
 
 * Test current through each load
 Ip IFP 0 1m

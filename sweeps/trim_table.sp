@@ -1,17 +1,13 @@
 * Trim load change at one code
 .param code=32
+.include benches/trim_pins.inc
 
 * Core with the quad held off
 VDD VDD 0 {vdd}
 Xcore VDD 0 IFP IFN 0 0 0 0 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 mixer_core
 
 * Trim pins from the code
-Vt5 TRIM5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
-Vt4 TRIM4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
-Vt3 TRIM3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
-Vt2 TRIM2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
-Vt1 TRIM1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-Vt0 TRIM0 0 {vdd*(code - 2*floor(code/2))}
+Xtrim TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 trim_pins code={code}
 
 * Test current through each load
 Ip IFP 0 1m
