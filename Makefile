@@ -90,17 +90,17 @@ MODEL_SAMPLES ?= $(MODEL_RUN)
 datasheet: $(DATASHEET)/twotone_lo/spec/values.csv $(DATASHEET)/gain_temp/spec/values.csv $(DATASHEET)/trim_table/spec/values.csv $(MODEL_SAMPLES) $(PLOT_PYTHON)
 	$(PLOT_PYTHON) sweeps/datasheet_plots.py $(DATASHEET) $(MODEL_SAMPLES) doc
 
-$(DATASHEET)/twotone_lo/spec/values.csv: benches/twotone.sp benches/twotone_sources.inc
+$(DATASHEET)/twotone_lo/spec/values.csv: benches/twotone.sp benches/twotone_sources.inc benches/twotone_drive.inc benches/trim_pins.inc
 	signoff sim signoff/mixer.toml twotone --corner tt --at lo_dbm=-3,-1.5,0,1.5,3 -j 3 --out $(DATASHEET)/twotone_lo || { rm -f $@; exit 1; }
 
 $(DATASHEET)/gain_temp/spec/values.csv: benches/gain.sp
 	signoff sim signoff/mixer.toml gain --corner tt --at temp=-40,0,27,85,125 -j 3 --out $(DATASHEET)/gain_temp || { rm -f $@; exit 1; }
 
-$(DATASHEET)/trim_table/spec/values.csv: sweeps/datasheet.toml sweeps/trim_table.sp
+$(DATASHEET)/trim_table/spec/values.csv: sweeps/datasheet.toml sweeps/trim_table.sp benches/trim_pins.inc
 	signoff sim sweeps/datasheet.toml trim_table --corner tt,slow_cold,fast_hot -j 3 --out $(DATASHEET)/trim_table || { rm -f $@; exit 1; }
 
 # signoff sim exits non-zero on any missed row, so the run is judged by its table
-$(MODEL_RUN): build/model/mixer_model.osdi model/bench.tcl
+$(MODEL_RUN): build/model/mixer_model.osdi model/bench.tcl model/blocks.tcl benches/model_blocks.sp benches/model_copies.sp
 	rm -rf $(DATASHEET)/model
 	-signoff sim signoff/mixer.toml model --corner tt -j 1 --out $(DATASHEET)/model
 	test -s $@

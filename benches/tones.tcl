@@ -9,8 +9,8 @@ namespace eval tones {
     variable min_points 1000
 }
 
-# Read a wrdata table with one time column and named vectors
-proc tones::read_table {path} {
+# Read a wrdata table with one scale column, time unless named, and named vectors
+proc tones::read_table {path {scale time}} {
     if {![file readable $path]} {
         error "cannot read $path"
     }
@@ -21,8 +21,8 @@ proc tones::read_table {path} {
         error "$path holds no samples"
     }
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[lindex $names 0] ne "time"} {
-        error "$path: first column is '[lindex $names 0]', not time"
+    if {[lindex $names 0] ne $scale} {
+        error "$path: first column is '[lindex $names 0]', not $scale"
     }
     set columns [dict create]
     foreach name $names {

@@ -5,7 +5,7 @@
 .save v(RFP) v(RFN) v(IFP) v(IFN) v(xdut.EP) v(xdut.EN) v(xdut.xgm.SP) v(xdut.xgm.SN) v(xdut.VGCM)
 .save v(xdut.VBN) v(xdut.VBT) v(xdut.VBTL) v(xdut.xbias.NPS) v(xdut.xbias.NGS) v(xdut.xbias.NLS)
 .save v(xdut.xreplica.SINK) v(xdut.xreplica.VBTD) v(xdut.xreplica.KD) v(xdut.xlo.SINK)
-.save v(xdut.xlo.T1) v(xdut.xlo.G1) v(xdut.xlo.NR) v(xdut.xlo.RS)
+.save v(xdut.xlo.T1) v(xdut.xlo.G1) v(xdut.xlo.NR) v(xdut.xlo.RS) v(xdut.BP) v(xdut.BN)
 
 .tran 25p 1.5u 500n 25p
 
@@ -29,12 +29,16 @@ end
 echo "lv_pair_max_v = $&lv_pair_max_v"
 
 * Tones on a uniform grid
-linearize v(RFP) v(RFN) v(IFP) v(IFN)
+linearize v(RFP) v(RFN) v(IFP) v(IFN) v(xdut.BP) v(xdut.BN)
 let rfd = v(RFP) - v(RFN)
 let ifp = v(IFP)
 let ifn = v(IFN)
 set wr_singlescale
 set wr_vecnames
 wrdata twotone.dat rfd ifp ifn
+
+* Write the LO at the quad bases
+let lod = v(xdut.BP) - v(xdut.BN)
+wrdata lo.dat lod
 .endc
 .end

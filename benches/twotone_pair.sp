@@ -24,7 +24,7 @@ Xdrive_b RFP_B RFN_B LOP_B LON_B twotone_drive
 Cifp_b IFP_B 0 1p
 Cifn_b IFN_B 0 1p
 
-.save v(RFP_A) v(RFN_A) v(IFP_A) v(IFN_A) v(RFP_B) v(RFN_B) v(IFP_B) v(IFN_B)
+.save v(RFP_A) v(RFN_A) v(IFP_A) v(IFN_A) v(RFP_B) v(RFN_B) v(IFP_B) v(IFN_B) v(xa.BP) v(xa.BN)
 .tran 25p 1.5u 500n 25p
 
 .control
@@ -32,7 +32,7 @@ Cifn_b IFN_B 0 1p
 * The copies take the same time steps, and most of the numerical error of the
 * differential IM2 is common to them and drops out of the half span.
 run
-linearize v(RFP_A) v(RFN_A) v(IFP_A) v(IFN_A) v(RFP_B) v(RFN_B) v(IFP_B) v(IFN_B)
+linearize v(RFP_A) v(RFN_A) v(IFP_A) v(IFN_A) v(RFP_B) v(RFN_B) v(IFP_B) v(IFN_B) v(xa.BP) v(xa.BN)
 set wr_singlescale
 set wr_vecnames
 
@@ -47,5 +47,9 @@ let rfd = v(RFP_B) - v(RFN_B)
 let ifp = v(IFP_B)
 let ifn = v(IFN_B)
 wrdata pair_b.dat rfd ifp ifn
+
+* Write the LO at copy A's quad bases
+let lod = v(xa.BP) - v(xa.BN)
+wrdata lo.dat lod
 .endc
 .end

@@ -48,18 +48,35 @@ set ::env(SIGNOFF_SIGMAS_ONLY) yes
 must_fail sigmas_only_garbled {model::sigmas_only} "*not 0 or 1*"
 unset ::env(SIGNOFF_SIGMAS_ONLY)
 
-puts "parts: copies split into decks with their own seeds"
+puts "parts: each part of the copies with its own seed, copies numbered across parts"
 set seeded [model::part_seed $mismatch 3]
 check part_seed [regexp -line {^\.option seed=1003 method=gear reltol=1e-4$} $seeded] 1
 check part_seed_other [regexp -line {^\.option seed=7002 } [model::part_seed [string map {seed=1 seed=7} $mismatch] 2]] 1
 check part_seed_rest [string equal [string map {seed=1003 seed=1} $seeded] $mismatch] 1
 must_fail part_no_seed {model::part_seed [string map {seed=1 x=1} $mismatch] 1} "*no seed option*"
-check parts_forty [string equal [model::mismatch_parts base] [list base/mismatch/part1 1 1 10 base/mismatch/part2 2 11 20 base/mismatch/part3 3 21 30 base/mismatch/part4 4 31 40]] 1
-set model::copies 3
-set model::parts 2
-check parts_uneven [string equal [model::mismatch_parts base] [list base/mismatch/part1 1 1 2 base/mismatch/part2 2 3 3]] 1
-set model::copies 40
-set model::parts 4
+set numbering [file join $scratch numbering]
+foreach part {1 2 3 4} {
+    set names {}
+    set row 0.0
+    for {set copy 1} {$copy <= 10} {incr copy} {
+        lappend names cp$copy
+        lappend row [expr {100 * $part + $copy}]
+    }
+    model::write_file [file join $numbering mismatch part$part quad.dat] " v-sweep [join $names]\n [join $row]"
+}
+set numbered [model::read_copies $numbering quad.dat]
+check copies_forty [dict size $numbered] 40
+check copy_first [dict get $numbered cp1] 101
+check copy_tenth [dict get $numbered cp10] 110
+check copy_second_part [dict get $numbered cp11] 201
+check copy_last [dict get $numbered cp40] 410
+file delete [file join $numbering mismatch part3 quad.dat]
+must_fail copies_missing_part {model::read_copies $numbering quad.dat} "*cannot read*part3*quad.dat*"
+set decks [model::copy_decks [file join $scratch written] corner $mismatch /cells.spice]
+check copy_decks_four [llength $decks] 4
+set deck [model::read_file [file join [lindex $decks 1] deck.sp]]
+check copy_deck_seed [regexp -line {^\.option seed=1002 } $deck] 1
+check copy_deck_plain [regexp -line "^\\.include [file join [pwd] benches model_copies.sp]\$" $deck] 1
 
 puts "fit: transconductance and third order of a known cubic"
 set inputs {}
@@ -180,18 +197,21 @@ check phasor_3_imaginary $i3 [expr {2e-6 * sin(acos(-1) / 6)}] 1e-9
 check phasor_2_real $r2 0.1 1e-6
 check phasor_5_imaginary $i5 -0.02 1e-6
 
-puts "pair deck: the committed deck takes the LO and loses its own include"
-set pair [model::pair_deck "Pair" "* header" /cells.spice]
-check pair_lo_written [regexp -line {^wrdata lo\.dat lod$} $pair] 1
-check pair_lo_saved [regexp -line {^\.save v\(xa\.BP\) v\(xa\.BN\)} $pair] 1
-check pair_no_own_include [regexp -line {^\.include cells/mixer\.spice$} $pair] 0
-check pair_title [string match "\* Pair\n*" $pair] 1
+puts "bench decks: a plain deck on the header and the cells"
+set folder [model::bench_deck [file join $scratch wrapped] "LO" "* header" /cells.spice benches/lo.sp]
+set wrapped [model::read_file [file join $folder deck.sp]]
+check wrapped_title [string match "\* LO\n\* header\n*" $wrapped] 1
+check wrapped_netlist [regexp -line {^\.include /cells\.spice$} $wrapped] 1
+check wrapped_deck [regexp -line "^\\.include [file join [pwd] benches lo.sp]\$" $wrapped] 1
+check wrapped_end [string match "*\n.end\n" $wrapped] 1
 
-puts "lo deck: the committed deck loses its own include"
-set lo [model::lo_deck "LO" "* header" /cells.spice]
-check lo_no_own_include [regexp -line {^\.include cells/mixer\.spice$} $lo] 0
-check lo_netlist [regexp -line {^\.include /cells\.spice$} $lo] 1
-check lo_title [string match "\* LO\n*" $lo] 1
+puts "committed decks: the pair and the one-mixer run write the LO for the model"
+foreach {name deck node} {pair benches/twotone_pair.sp xa twotone benches/twotone.sp xdut} {
+    set text [model::read_file $deck]
+    check ${name}_lo_saved [regexp -line "^\\.save .* v\\($node\\.BP\\) v\\($node\\.BN\\)" $text] 1
+    check ${name}_lo_linearized [regexp -line "^linearize .* v\\($node\\.BP\\) v\\($node\\.BN\\)\$" $text] 1
+    check ${name}_lo_written [regexp -line {^wrdata lo\.dat lod$} $text] 1
+}
 
 puts "log figures: read by name, garbled or absent refused"
 model::write_file [file join $scratch figures.log] "a_lo_v = 0.4012\nxa_lo_low_v = 9\na_lo_low_v = 0.3815\na_lo_low_v_extra = 7"
@@ -201,12 +221,15 @@ model::write_file [file join $scratch nan.log] "a_lo_low_v = nan"
 must_fail log_nan {model::log_figure [file join $scratch nan.log] a_lo_low_v} "*is 'nan', not a number"
 must_fail log_absent {model::log_figure [file join $scratch figures.log] a_lo_high_v} "*prints no a_lo_high_v"
 
-puts "tables: a garbled or missing table is refused"
+puts "tables: a DC table read by its scale, a garbled, missing or other table refused"
+model::write_file [file join $scratch sweep.dat] " v-sweep ip\n 0.0 1e-3\n 1.0 2e-3"
+check table_scale [lindex [dict get [tones::read_table [file join $scratch sweep.dat] v-sweep] ip] 1] 2e-3
+must_fail table_time {tones::read_table [file join $scratch sweep.dat]} "*first column is 'v-sweep', not time*"
 model::write_file [file join $scratch table.dat] " v-sweep ip\n 0.0 1e-3\n 1.0 inf"
-must_fail table_inf {model::read_columns [file join $scratch table.dat]} "*'inf' is not a number*"
+must_fail table_inf {tones::read_table [file join $scratch table.dat] v-sweep} "*'inf' is not a number*"
 model::write_file [file join $scratch short.dat] " v-sweep ip\n 0.0"
-must_fail table_short {model::read_columns [file join $scratch short.dat]} "*has 1 fields, not 2*"
-must_fail table_missing {model::read_columns [file join $scratch none.dat]} "*cannot read*"
+must_fail table_short {tones::read_table [file join $scratch short.dat] v-sweep} "*1 fields, expected 2*"
+must_fail table_missing {tones::read_table [file join $scratch none.dat] v-sweep} "*cannot read*"
 
 puts "mismatch: block copies under the nominal and the mismatch header"
 set init [file join $scratch init]
@@ -226,27 +249,45 @@ append nominal ".option seed=1\n.temp 27\n.param vdd=2.5"
 set cells [file join $scratch cells.spice]
 set text {}
 foreach cell {mixer_bias mixer_gm mixer_lo_buffer mixer_replica mixer_core} {
-    set handle [open cells/$cell.spice]
-    append text [read $handle] \n
-    close $handle
+    append text [model::read_file cells/$cell.spice] \n
 }
 model::write_file $cells $text
-set model::copies 3
 set model::parts 2
 foreach {name header} [list nominal $nominal mismatch [model::header $nominal 0 1]] {
-    model::simulate [model::write_mismatch_decks [file join $scratch $name] $name $header $cells]
+    model::simulate [model::copy_decks [file join $scratch $name] $name $header $cells]
 }
-must_fail nominal_header {model::mismatch_sigmas [file join $scratch nominal] 27.0} "*sigma of 6 samples is zero*"
+must_fail nominal_header {model::mismatch_sigmas [file join $scratch nominal] 27.0} "*sigma of 40 samples is zero*"
 set sigmas [model::mismatch_sigmas [file join $scratch mismatch] 27.0]
 check mismatch_offset_drawn [expr {[dict get $sigmas dvbe] > 1e-5 && [dict get $sigmas dvbe] < 1e-2}] 1
 check mismatch_load_drawn [expr {[dict get $sigmas dr] > 1e-5 && [dict get $sigmas dr] < 1e-2}] 1
 check mismatch_gm_drawn [expr {[dict get $sigmas dgm] > 1e-6 && [dict get $sigmas dgm] < 1e-2}] 1
-set first [model::read_columns [file join $scratch mismatch mismatch part1 quad.dat]]
-set second [model::read_columns [file join $scratch mismatch mismatch part2 quad.dat]]
-check parts_drawn_apart [expr {[lindex [dict get $first cp1] 0] != [lindex [dict get $second cp3] 0]}] 1
+set quad [model::read_copies [file join $scratch mismatch] quad.dat]
+check parts_drawn_apart [expr {[lindex [dict get $quad cp1] 0] != [lindex [dict get $quad cp11] 0]}] 1
 file delete [file join $scratch mismatch mismatch part2 gm.dat]
 must_fail parts_missing_table {model::mismatch_sigmas [file join $scratch mismatch] 27.0} "*cannot read*part2*gm.dat*"
-set model::copies 40
 set model::parts 4
+
+puts "trim pins: the code as a parameter and as a swept node give the code's bits"
+set deck "* Trim pins\n.param vdd=2.5\n.include [file join [pwd] benches trim_pins.inc]\n"
+append deck "Xfixed F5 F4 F3 F2 F1 F0 trim_pins code=37\nVcode CODE 0 0\nXswept CODE S5 S4 S3 S2 S1 S0 trim_pins_swept\n"
+foreach pin {F5 F4 F3 F2 F1 F0 S5 S4 S3 S2 S1 S0} {
+    append deck "R$pin $pin 0 1k\n"
+}
+append deck ".control\nset wr_singlescale\nset wr_vecnames\nop\n"
+append deck "echo \"fixed \$&v(F5) \$&v(F4) \$&v(F3) \$&v(F2) \$&v(F1) \$&v(F0)\"\n"
+append deck "dc vcode 0 63 1\nwrdata swept.dat v(S5) v(S4) v(S3) v(S2) v(S1) v(S0)\n.endc\n.end"
+model::write_file [file join $scratch trim deck.sp] $deck
+model::simulate [list [file join $scratch trim]]
+check trim_pins_fixed [regexp -line {^fixed 2\.5 0 0 2\.5 0 2\.5$} [model::read_file [file join $scratch trim deck.log]]] 1
+set swept [tones::read_table [file join $scratch trim swept.dat] v-sweep]
+set wrong 0
+for {set code 0} {$code < 64} {incr code} {
+    foreach pin {5 4 3 2 1 0} {
+        if {[lindex [dict get $swept "v(S$pin)"] $code] != 2.5 * (($code >> $pin) & 1)} {
+            incr wrong
+        }
+    }
+}
+check trim_pins_swept_codes $wrong 0
 
 finish
