@@ -56,7 +56,7 @@ The row's own header has no mismatch sections, so the bench writes its own heade
 Model bench
 -----------
 
-The bench runs the block simulations of the corner and of tt side by side, then one ngspice session with 200 sample instances and three nominal instances (codes 32, 0 and 63). The session first runs at tt with every sample at code 32. It measures each sample's differential IM2 phasor at 3 MHz and the trim's IM2 vector from the nominal instances at codes 0 and 63, and chooses for each sample the code whose trim value lies nearest the one that cancels the IM2 along the trim's line. It then alters the model to the corner's parameters and the corner's sigmas, holds each sample's code and runs again, and finally runs with every code at 32. At tt that last run would repeat the first, so the first stands for it. The time step is fixed at 10 ps, and the bench stops if ngspice took any other step, since only a uniform grid keeps the exact bins free of error. On that grid one instance with no mismatch at code 32 reads 0.001 µV of differential IM2, and one with a 1% load mismatch reads 1.189 µV against the 1.19 µV of the balancing-factor relation. The second-order figures run with the tail current left out, which only shifts the DC level, because at a 0.7 V output level the current tolerance of the solver leaves an error of the same order as the IM2.
+The bench runs the block decks of the corner and of tt side by side, each a plain deck under ``benches/`` behind the corner's header and the netlist of the run: the paired two-tone deck at the corner (the two-tone deck at tt where the corner is another), the LO deck, the transconductor sweep and trim table (``benches/model_blocks.sp``) and four runs of the ten mismatch copies (``benches/model_copies.sp``). It then runs one ngspice session with 200 sample instances and three nominal instances (codes 32, 0 and 63). The session first runs at tt with every sample at code 32. It measures each sample's differential IM2 phasor at 3 MHz and the trim's IM2 vector from the nominal instances at codes 0 and 63, and chooses for each sample the code whose trim value lies nearest the one that cancels the IM2 along the trim's line. It then alters the model to the corner's parameters and the corner's sigmas, holds each sample's code and runs again, and finally runs with every code at 32. At tt that last run would repeat the first, so the first stands for it. The time step is fixed at 10 ps, and the bench stops if ngspice took any other step, since only a uniform grid keeps the exact bins free of error. On that grid one instance with no mismatch at code 32 reads 0.001 µV of differential IM2, and one with a 1% load mismatch reads 1.189 µV against the 1.19 µV of the balancing-factor relation. The second-order figures run with the tail current left out, which only shifts the DC level, because at a 0.7 V output level the current tolerance of the solver leaves an error of the same order as the IM2.
 
 The bench prints the 5th percentile (the 11th lowest of 200) of the differential IIP2 after trim, the same with every code held at 32, the improvement between the two, the model's gain against the transistors' gain at -20 dBm per tone, the measured sigmas and parameters, and writes the samples to ``model_samples.csv`` in its run folder.
 

@@ -178,8 +178,8 @@ Four longer sweeps run outside CI and write their tables under `build/`. `make m
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a block, and mixer.spice, the top level that wires them |
-| benches/ | the ngspice decks and tones.tcl, the tone measurement |
-| model/ | mixer_model.va (the Verilog-A model) and bench.tcl (the model bench) |
+| benches/ | the ngspice decks, with the model bench's block decks (model_blocks.sp, model_copies.sp), the trim decoder (trim_pins.inc) and the RF and LO sources (twotone_drive.inc) that the decks share, and tones.tcl, the tone measurement |
+| model/ | mixer_model.va (the Verilog-A model), bench.tcl (the model bench: parameters, session and figures) and blocks.tcl (its block runs and their measurements) |
 | signoff/ | mixer.limits.toml and mixer_core.limits.toml (the locked copies), mixer.toml (the whole mixer), mixer_core.toml (the drawn core), pending |
 | sweeps/ | the configurations and scripts of the sweeps outside CI |
 | layout/ | core.py (draws the core), lump_units.py (prepares its extraction for the benches), rules.py (LU.b and wide-metal spacing), plot.py (the core and quad plots) |
