@@ -161,7 +161,7 @@ The plan was reviewed against the specification before any circuit was drawn. Ea
      - The model bench (939 lines, 37 procedures) was a simulation runner. It rewrote headers, built five decks by string, ran ngspice in parallel itself, and carried its own random numbers and parsers. The trim decoder was written six times and the RF and LO sources five times, and results were copied into four documents by hand.
      - medium
      - The block and mismatch decks are plain decks under ``benches/``, and the bench runs them with the run's header and netlist. One include holds the trim decoder and one the RF and LO sources. ``model/bench.tcl`` keeps the parameters, the session and the figures in 398 lines, and ``model/blocks.tcl`` (304 lines) runs the block decks and measures them, so the two together are 702 lines against 978. The tone script's reader serves the bench's tables. The result tables are generated (finding 27).
-     - Read. Every figure of the model bench at tt, at fast_hot and with sigmas only equalled that of the CI run of commit 9b36c90 to the printed digit (``signoff sim`` runs of the bench, extracted core), and the two-tone bench at tt wrote the same table as before.
+     - Read. Every figure of the model bench at tt, at fast_hot and with sigmas only equalled that of the CI run of commit 9b36c90 to the printed digit (``signoff sim`` runs of the bench, extracted core), and the two-tone bench at tt wrote the same table as before. The CI run of commit ff639b1 gave the same figure in every row and every printed model figure as that of commit 9b36c90, at every corner.
    * - 35
      - A reference dropout of 30 ns with the supply up put a quad instance at 2.17 V while it carried 12.6 µA at fast_hot and 125 °C. KILL clamped VBQ, and on the reference's return VBQ recharged while the LO still swung the bases and the tails sat at their hold level.
      - high
