@@ -30,6 +30,14 @@ XMNT VBTD VBTD VSS VSS sg13_lv_nmos w=24u l=1u ng=4   $ one VBN unit
 XRT VBTD VBT VSS rppd w=1u l=19u                      $ 5 kohm into the tails' gates, about 40 ns
 XRL VBT VBTL VSS rppd w=1u l=38u                      $ 10 kohm, the LO tail follows after VBQ has come down
 
+* LO tail held off before the release
+* The LO tail's gate is large and keeps its charge through a short dropout of
+* the reference. Through XRL it then held the tails well above their 1% while
+* VBQ recharged, so its gate is emptied for as long as GO is low.
+XMIP GB GO VDD VDD sg13_hv_pmos w=0.5u l=1u           $ inverter on GO
+XMIN GB GO VSS VSS sg13_hv_nmos w=0.5u l=1u           $ switches below mid-supply, near where XMTR starts to conduct
+XMLH VBTL GB VSS VSS sg13_hv_nmos w=1u l=2u           $ as weak as XMLD, so the LO drains lift the bases little
+
 * Clamp while the reference is absent
 * The supply ramp couples through the LO coupling caps into the bases, so
 * KILL holds VBQ at VSS until VBN is up. It also turns the tails off within

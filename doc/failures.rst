@@ -204,13 +204,13 @@ With the new LO buffer, the noise deck's 50 ps step of the LO pins to their cres
 Quad above BVCEO after a short reference dropout
 ------------------------------------------------
 
-With IREF away for 30 ns and back, the supply up, a quad instance carried 10 to 12.6 µA at up to 2.17 V at fast_hot and 125 °C (scratch runs of the idle bench, extracted core), while the 400 ns pause of the project's row read 1.38 V. KILL clamps VBQ within the dropout, and when the reference returns VBQ recharges from about 0.35 V with the tails at their hold level. At 125 °C the release switch's leakage adds to the 1% keep-alive, the hold lifts the tails to about 10 µA an instance, and the emitters sit far below the collectors until VBQ is up. Three attempts:
+With IREF away for 30 ns and back, the supply up, a quad instance carried 10 to 12.6 µA at up to 2.17 V at fast_hot and 125 °C (scratch runs of the idle bench, extracted core), while the 400 ns pause of the project's row read 1.38 V. KILL clamps VBQ within the dropout, and when the reference returns VBQ recharges from about 0.35 V with the tails at their hold level. At 125 °C the hold lifts the tails to about 10 µA an instance, and the emitters sit far below the collectors until VBQ is up. The first three attempts took the release switch's leakage for the cause of the raised hold, and the fourth found the real one:
 
 1. KILL now also empties the LO tail's gate, through a weak device so that its drains lift the bases less. The LO had kept swinging the bases through the dropout. 2.17 V became 1.98 V.
 2. A hold of 2.5% in place of 1%, to keep the emitters higher: 2.08 V, since the tails then carry more while the collectors are high.
 3. A narrower release switch (8 µm) and 4.2 pF in place of 3 pF on VBQ, to cut the leakage and the emitters' charging current: 1.97 V.
 
-The short dropout stays a listed miss. A pull-down that holds the tail reference at its 1% level against the switch's leakage, driven by the inverse of GO, is the next step.
+4. The leakage was not the cause. With the release switch's source held at VSS while GO is low, so that the switch leaks nothing, the case still read 2.025 V. The waveforms showed the tail reference VBTD at 75 mV through VBQ's recharge, against 20 mV at power-up, because the LO tail's gate VBTL (the large gate of its 1.3 mA sink) kept about 0.1 V after the dropout. XMLD, weak on purpose, could not empty it in the 40 ns that KILL is high, and through XRL it fed the tails' gates. An inverter on GO now drives a second weak pull-down on VBTL for as long as the release is off. The case reads 1.370 V at fast_hot and 125 °C and 1.308 V at tt and 125 °C, and the power-up, the late reference and the 400 ns pause stay under 1.371 V at every corner (``signoff sim signoff/mixer.toml idle`` at tt, slow_cold and fast_hot, extracted core).
 
 CI took 59 minutes with the transition rows
 -------------------------------------------

@@ -530,7 +530,7 @@ RATINGS = [
      "supply ramp, LO at +3 dBm", "quad_vce_power_up", {}, " (BVCEO, minimum)"),
     ("The same with IREF 300 ns late", "quad_vce_late_reference", {}, ""),
     ("The same with IREF away for 400 ns", "quad_vce_reference_pause", {"iref_pause_ns": 400}, ""),
-    ("The same with IREF away for 30 ns, outside the ratings", "quad_vce_reference_pause",
+    ("The same with IREF away for 30 ns", "quad_vce_reference_pause",
      {"iref_pause_ns": 30}, ""),
     ("Peak npn13G2 collector-emitter voltage, two tones at -20 dBm each", "vce_peak", {}, ""),
 ]

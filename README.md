@@ -11,7 +11,7 @@ This IP is a double-balanced downconversion mixer for the direct-conversion 868 
     └──────────► mixer_replica ──── VBQ, VBT, VBTL
 ```
 
-The replica sets the quad's base level to VBE plus 0.46 times the collector level, so the quad's collector-emitter voltage takes about half of the spread of the supply and the load drop. It also releases the bias of the transconductor's tails (VBT) and of the LO buffer's tail (VBTL). Both stay at 1% of their current until a copy of the replica's diode conducts, that is until VBQ has charged to its level, and then ramp up while VBQ comes down with them, so the quad carries over 10 µA an instance only with less than 1.4 V across it, over the supply ramp, a late reference and a 400 ns pause of it. A dropout of IREF of 30 ns still breaks this at 125 °C, at tt and fast_hot (listed in `signoff/pending`). When IREF is absent, a clamp in the replica holds the quad bases at VSS and turns the tails off within nanoseconds.
+The replica sets the quad's base level to VBE plus 0.46 times the collector level, so the quad's collector-emitter voltage takes about half of the spread of the supply and the load drop. It also releases the bias of the transconductor's tails (VBT) and of the LO buffer's tail (VBTL). Both stay at 1% of their current until a copy of the replica's diode conducts, that is until VBQ has charged to its level, and then ramp up while VBQ comes down with them, so the quad carries over 10 µA an instance only with less than 1.4 V across it, over the supply ramp, a late reference and a pause of it of 30 or 400 ns. While the release is off, the LO tail's gate is also held empty, because after a short dropout of IREF its charge kept the tails above their hold level. When IREF is absent, a clamp in the replica holds the quad bases at VSS and turns the tails off within nanoseconds.
 
 The LO buffer is two stages: a preamplifier and a limiting pair with a cascoded tail, so the amplitude at the quad bases stays within 3% over -3 to +3 dBm of LO.
 
@@ -72,7 +72,7 @@ The project's own rows in the CI run of commit 9b36c90 on 2026-12-25, on the ext
 
 <!-- end readme-own-rows -->
 
-The 30 ns dropout of IREF is the one transition that the bias does not survive: VBQ recharges from the clamp while the tails sit at their hold level, which leakage at 125 °C raises to about 10 µA an instance. It stays in `signoff/pending` with the three attempts that did not close it (Design failures), and the datasheet asks that IREF not drop out while the supply is up.
+The 30 ns dropout of IREF took the most attempts (Design failures, section Quad above BVCEO after a short reference dropout). After the dropout VBQ recharges from the clamp while the tails sit at their hold level, and the LO tail's gate, which kept its charge through the dropout, held that level high until a pull-down on it was added for as long as the release is off.
 
 The trim reach limit is twice the sigma of the quad's share of the natural differential IM2 at tt (0.30 µV), so that the trim's half span covers about 95% of samples. The paired deck holds two copies of the mixer at codes 0 and 63 in one netlist, so their numerical errors cancel in the difference. With both copies at code 32 it reads zero, but only because the two copies are then identical, so that reading bounds nothing. Its error at reltol 1e-4 is read instead from variants of the deck (step limit, copies swapped) and from codes 0 to 32 plus 32 to 63 against 0 to 63: 0.03 to 0.09 µV and up to 4.3°, against 1.127 µV at reltol 1e-6 at tt (Differential IM2 records, scratch runs on 2026-12-24 on the circuit before the two-stage LO buffer, whose half span read 1.129 µV at tt, well under the present circuit's in the model table below). The error was not read again on the present circuit.
 
