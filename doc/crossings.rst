@@ -55,7 +55,7 @@ The locked corners pair slow MOS with cold and low supply, and fast MOS with hot
 Results
 -------
 
-The figures come from ``make crossings`` on 2026-12-25 with the released tails and the two-stage LO buffer. The trim, gain and two-tone runs used the circuit of commit 7a63834, and the idle runs that of commit a8be3d9, which adds a weak pull-down on the LO tail's gate and narrows the release switch from 16 to 8 µm. The trim, gain and two-tone benches were not run again on a8be3d9. The idle bench's runs at 125 °C were started by hand with the same ``signoff sim`` command that the sweep gives (``signoff sim sweeps/crossings.toml idle --corner ... --at temp=125 --samples 0 -j 4 --out build/crossings/idle.125``), so that both temperature groups ran side by side, and the idle figures were read from each run's log. The idle runs used the idle deck of commit a8be3d9, which followed each bias transition for 1.43 µs; the committed deck follows the supply ramp for 600 ns and the other transitions for 800 ns, and was not run at the crossings.
+The figures come from ``make crossings`` with ``JOBS=8`` on 2026-12-25 on the circuit of commit fb64781, with the committed benches (17 minutes on 8 cores). The sweep reports two failed runs, the idle bench's at -40 and at 125 °C, because ``signoff sim`` exits non-zero when a row misses, and both misses are in the table below.
 
 .. list-table:: Worst figure over the twelve crossings
    :header-rows: 1
@@ -74,7 +74,7 @@ The figures come from ``make crossings`` on 2026-12-25 with the released tails a
      - slow_bcs_hot_low
    * - IIP3
      - at least -5 dBm
-     - +6.64 dBm
+     - +6.61 dBm
      - fast_cold
    * - Single-ended IIP2, no mismatch
      - at least +18 dBm
@@ -98,7 +98,7 @@ The figures come from ``make crossings`` on 2026-12-25 with the released tails a
      - fast_cold
    * - Largest sg13_lv terminal-pair voltage, supply ramp, LO at -3 and +3 dBm
      - at most 1.32 V
-     - 1.3231 V, missed
+     - 1.3250 V, missed
      - slow_bcs_cold_high, -3 dBm
    * - The same with IREF absent
      - at most 1.32 V
@@ -106,7 +106,7 @@ The figures come from ``make crossings`` on 2026-12-25 with the released tails a
      - slow_hot
    * - The same with IREF 300 ns late
      - at most 1.32 V
-     - 1.292 V
+     - 1.308 V
      - slow_bcs_cold_high
    * - The same with IREF away for 30 or 400 ns
      - at most 1.32 V
@@ -114,33 +114,33 @@ The figures come from ``make crossings`` on 2026-12-25 with the released tails a
      - slow_bcs_hot_high
    * - Largest npn13G2 VCE while carrying over 10 µA an instance, supply ramp
      - at most 1.4 V
-     - 1.383 V
+     - 1.374 V
      - fast_wcs_hot_high, +3 dBm
    * - The same with IREF 300 ns late
      - at most 1.4 V
-     - 1.3994 V
+     - 1.387 V
      - fast_wcs_hot_high
    * - The same with IREF away for 400 ns
      - at most 1.4 V
-     - 1.395 V
+     - 1.386 V
      - fast_wcs_hot_high
    * - The same with IREF away for 30 ns
      - at most 1.4 V
-     - 1.921 V, missed
+     - 1.390 V
      - fast_wcs_hot_high
    * - Supply current
      - at most 8 mA at tt
-     - 5.64 mA
+     - 5.70 mA
      - fast_cold
    * - Average quad collector-emitter voltage
      - near 0.85 V
-     - 0.55 to 0.80 V
+     - 0.54 to 0.80 V
      - fast_wcs_cold_low, slow_bcs_hot_high
    * - Minimum M1 drain-source voltage, bias on
      - above 0.15 V
-     - 0.529 V
-     - slow_hot, -3 dBm
+     - 0.533 V
+     - slow_hot
 
-The supply current in the table is the largest of the crossings, where the specification judges it at tt alone. Three figures miss at a crossing and stay listed in ``signoff/pending``. Before the tails' release the emitters sit about 88 mV above TAP, which takes the sg13_lv drains 3 mV over 1.32 V at slow_bcs_cold_high, and the LO buffer's drains lift the bases when the reference goes, which takes them 19 mV over at slow_bcs_hot_high. A reference dropout of 30 ns leaves the quad above BVCEO while it conducts, as at fast_hot (design failures, Quad above BVCEO after a short reference dropout). The quad's VCE while it conducts with the reference late comes within 1 mV of 1.4 V at fast_wcs_hot_high.
+The supply current in the table is the largest of the crossings, where the specification judges it at tt alone. Two figures miss at a crossing and stay listed in ``signoff/pending``. Before the tails' release the emitters sit about 88 mV above TAP, which takes the sg13_lv drains 5 mV over 1.32 V at slow_bcs_cold_high, and the LO buffer's drains lift the bases when the reference goes, which takes them 19 mV over at slow_bcs_hot_high. The quad's VCE while it conducts stays under 1.391 V at every crossing, through a dropout of the reference of 30 ns too.
 
-The average quad VCE now runs 0.55 to 0.80 V, lower than before the replica's sink was matched to its reference and half of it put on the released line. At fast_wcs_cold_low, where it is lowest, the single-ended IIP2 is +29.4 dBm and the gain 12.6 dB.
+The average quad VCE now runs 0.54 to 0.80 V, lower than before the replica's sink was matched to its reference and half of it put on the released line. At fast_wcs_cold_low, where it is lowest, the single-ended IIP2 is +29.5 dBm and the gain 12.6 dB.
