@@ -16,6 +16,12 @@ Iref VDD IREF pwl(0 {(1 - ramp)*iref_ua*1u} {iref_delay_ns*1n + 1n} {(1 - ramp)*
 + {iref_delay_ns*1n + 191n + iref_pause_ns*1n} {iref_ua*1u})
 Xdut VDD 0 RFP RFN LOP LON IFP IFN IREF VDD 0 0 0 0 0 mixer
 
+* Start Newton from the released bias
+* From zero some mismatch samples found no operating point, because the HBT
+* model's temperature goes NaN in the first iterations. A ramp starts at 0 V,
+* where the operating point is unique, so the hint changes nothing there.
+.nodeset v(xdut.xreplica.GO)=2.4 v(xdut.xreplica.TSRC)=0.3
+
 * Kind of run, read by the control section: 0 for the operating point,
 * 1 for a run through a transition
 Vkind KIND 0 {min(1, ramp + min(1, iref_pause_ns))}

@@ -33,10 +33,11 @@ XRL VBT VBTL VSS rppd w=1u l=38u                      $ 10 kohm, the LO tail fol
 * LO tail held off before the release
 * The LO tail's gate is large and keeps its charge through a short dropout of
 * the reference. Through XRL it then held the tails well above their 1% while
-* VBQ recharged, so its gate is emptied for as long as GO is low.
-XMIP GB GO VDD VDD sg13_hv_pmos w=0.5u l=1u           $ inverter on GO
-XMIN GB GO VSS VSS sg13_hv_nmos w=0.5u l=1u           $ switches below mid-supply, near where XMTR starts to conduct
-XMLH VBTL GB VSS VSS sg13_hv_nmos w=1u l=2u           $ as weak as XMLD, so the LO drains lift the bases little
+* VBQ recharged, so its gate is emptied until the release switch conducts.
+* TSRC sits near VDD until then and near VBTD after, so it drives the
+* pull-down directly. An inverter on GO did the same but left one mismatch
+* sample without a DC operating point.
+XMLH VBTL TSRC VSS VSS sg13_hv_nmos w=1u l=2u         $ as weak as XMLD, so the LO drains lift the bases little
 
 * Clamp while the reference is absent
 * The supply ramp couples through the LO coupling caps into the bases, so

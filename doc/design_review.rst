@@ -165,7 +165,7 @@ The plan was reviewed against the specification before any circuit was drawn. Ea
    * - 35
      - A reference dropout of 30 ns with the supply up put a quad instance at 2.17 V while it carried 12.6 µA at fast_hot and 125 °C. KILL clamped VBQ, and on the reference's return VBQ recharged while the LO still swung the bases and the tails sat at their hold level.
      - high
-     - Fixed. KILL also empties the LO tail's gate, and the release switch is narrower, which brought the case to 2.03 V. The rest came from the LO tail's gate, which kept its charge through the dropout and through the 10 kΩ to VBT held the tails above their hold level while VBQ recharged. An inverter on GO now drives a weak pull-down on that gate for as long as the release is off, and the case reads 1.370 V at fast_hot (design failures, four attempts).
+     - Fixed. KILL also empties the LO tail's gate, and the release switch is narrower, which brought the case to 2.03 V. The rest came from the LO tail's gate, which kept its charge through the dropout and through the 10 kΩ to VBT held the tails above their hold level while VBQ recharged. A weak pull-down on that gate, driven by the release switch's drain, now conducts for as long as the release is off, and the case reads 1.369 V at fast_hot (design failures, four attempts).
      - Row ``quad_vce_reference_pause`` at 30 and 400 ns.
    * - 36
      - Before the release the emitters reached 1.3213 V at ss MOS, bcs passives, -40 °C and 2.625 V, because they sit about 88 mV above TAP while the quad carries 1% of its current. The crossings run after it also found 1.3394 V at the same crossing at 125 °C when the reference goes, as the LO buffer's drains lift the bases.

@@ -169,7 +169,7 @@ The unit tests also run the model session on three samples of known draws throug
 
     make tables RUN="the CI run of commit 9b36c90 on 2026-12-25"
 
-Four longer sweeps run outside CI and write their tables under `build/`. `make model-compare` runs the paired deck at reltol 1e-5 and the model bench at every corner and writes the comparison of the model with the transistors to `build/model_compare/report.md` (about an hour on 8 cores). `make datasheet` runs the datasheet's sweeps and draws its curves into `doc/` (14 min on 8 cores from an empty `build/datasheet` on 2026-12-25). `make trim-im2` records the trim vector at every corner and searches the best code of seeded mismatch samples at tt on the fine deck (`SAMPLES=N` sets their number, about an hour for 12 on 8 cores). `make crossings` runs the trim, gain, idle and two-tone benches at the crossings of the supply, temperature and process ranges (`JOBS=N` sets the parallel runs, about an hour and a half on 8 cores).
+Four longer sweeps run outside CI and write their tables under `build/`. `make model-compare` runs the paired deck at reltol 1e-5 and the model bench at every corner and writes the comparison of the model with the transistors to `build/model_compare/report.md` (about an hour on 8 cores). `make datasheet` runs the datasheet's sweeps and draws its curves into `doc/` (14 min on 8 cores from an empty `build/datasheet` on 2026-12-25). `make trim-im2` records the trim vector at every corner and searches the best code of seeded mismatch samples at tt on the fine deck (`SAMPLES=N` sets their number, about an hour for 12 on 8 cores). `make crossings` runs the trim, gain, idle and two-tone benches at the crossings of the supply, temperature and process ranges (`JOBS=N` sets the parallel runs, 17 minutes with `JOBS=8` on 8 cores on 2026-12-25).
 
 `.ci/run` installs the packages it needs, runs `make test`, and prints the time of each bench and of the whole run.
 
