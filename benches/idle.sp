@@ -16,11 +16,12 @@ Iref VDD IREF pwl(0 {(1 - ramp)*iref_ua*1u} {iref_delay_ns*1n + 1n} {(1 - ramp)*
 + {iref_delay_ns*1n + 191n + iref_pause_ns*1n} {iref_ua*1u})
 Xdut VDD 0 RFP RFN LOP LON IFP IFN IREF VDD 0 0 0 0 0 mixer
 
-* Start Newton from the released bias
+* Start Newton near the quad's typical operating point
 * From zero some mismatch samples found no operating point, because the HBT
-* model's temperature goes NaN in the first iterations. A ramp starts at 0 V,
+* model's temperature goes NaN in the first iterations, and a hint on the
+* release nodes alone failed at ss, -40 C and 2.625 V. A ramp starts at 0 V,
 * where the operating point is unique, so the hint changes nothing there.
-.nodeset v(xdut.xreplica.GO)=2.4 v(xdut.xreplica.TSRC)=0.3
+.nodeset v(xdut.VBQ)=1.75 v(xdut.BP)=1.75 v(xdut.BN)=1.75 v(xdut.EP)=1.17 v(xdut.EN)=1.17 v(IFP)=1.97 v(IFN)=1.97
 
 * Kind of run, read by the control section: 0 for the operating point,
 * 1 for a run through a transition
