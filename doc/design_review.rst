@@ -170,6 +170,6 @@ The plan was reviewed against the specification before any circuit was drawn. Ea
    * - 36
      - Before the release the emitters reached 1.3213 V at ss MOS, bcs passives, -40 °C and 2.625 V, because they sit about 88 mV above TAP while the quad carries 1% of its current. The crossings run after it also found 1.3394 V at the same crossing at 125 °C when the reference goes, as the LO buffer's drains lift the bases.
      - medium
-     - Not fixed. The crossings on commit fb64781 read 1.3250 and 1.3394 V. A larger hold raises the quad's current while its collectors are high (case 35), and more of the sink on VBN lowers the margin under BVCEO during the ramp.
+     - Not fixed. The crossings on commit aa4f088 read 1.3263 and 1.3386 V. A larger hold raises the quad's current while its collectors are high (case 35), and more of the sink on VBN lowers the margin under BVCEO during the ramp.
      - ``make crossings`` (idle bench at the crossings), recorded in Crossings of the ranges and listed in ``signoff/pending``.
 
