@@ -17,7 +17,7 @@ The LO buffer is two stages: a preamplifier and a limiting pair with a cascoded 
 
 ## Results
 
-The tables of this section are written by `doc/tables.py` from one sign-off run (`make signoff`, the step of `.ci/run` that runs `signoff run` on every configuration), at the locked corners tt (27 °C, 2.5 V), slow_cold (ss, -40 °C, 2.375 V) and fast_hot (ff, 125 °C, 2.625 V). Each table names the run it comes from, and `.ci/run` fails when its own run differs from a table. Runs of `.ci/run` on a clean clone, with an empty HOME and no shared folder beside it, exited 0 after 10 min 41 s on 8 cores (commit 9b36c90, 2026-12-25) and after 11 min 9 s (commit ff639b1, after the model bench's block decks moved under `benches/` and the tables became generated, with the same figure in every row and in every line that the model bench printed). Every bench simulates the switching core from its extracted layout (capacitance only, see Switching core layout) and the other blocks from their schematics. signoff's table labels these rows "on the schematic", although each run's netlist holds the extracted core. The model rows come from the Verilog-A model (Behavioural model), whose parameters the model bench measures on the same netlists at the same corner. Switching core layout, section Schematic and extracted figures, gives the schematic figure beside the extracted one for each row that the specification judges on the extracted core. Crossings of the ranges gives the shortest benches at the crossings of the supply, temperature and process ranges.
+The tables of this section are written by `doc/tables.py` from one sign-off run (`make signoff`, the step of `.ci/run` that runs `signoff run` on every configuration), at the locked corners tt (27 °C, 2.5 V), slow_cold (ss, -40 °C, 2.375 V) and fast_hot (ff, 125 °C, 2.625 V). Each table names the run it comes from, and `.ci/run` fails when its own run differs from a table. Runs of `.ci/run` on a clean clone, with an empty HOME and no shared folder beside it, exited 0 after 10 min 41 s on 8 cores (commit 9b36c90, 2026-12-25) and after 11 min 9 s (commit ff639b1, after the model bench's block decks moved under `benches/` and the tables became generated, with the same figure in every row and in every line that the model bench printed). The tables below come from the sign-off run of commit 2e4d292, after the LO tail's hold pull-down was added, and `.ci/run` on a clean clone of commit 18de4e8, which holds them, repeated that run and found every table equal, exiting 0 after 10 min 37 s on 8 cores. Every bench simulates the switching core from its extracted layout (capacitance only, see Switching core layout) and the other blocks from their schematics. signoff's table labels these rows "on the schematic", although each run's netlist holds the extracted core. The model rows come from the Verilog-A model (Behavioural model), whose parameters the model bench measures on the same netlists at the same corner. Switching core layout, section Schematic and extracted figures, gives the schematic figure beside the extracted one for each row that the specification judges on the extracted core. Crossings of the ranges gives the shortest benches at the crossings of the supply, temperature and process ranges.
 
 ![Drawn switching core](doc/mixer_core.png)
 
