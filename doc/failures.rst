@@ -210,7 +210,7 @@ With IREF away for 30 ns and back, the supply up, a quad instance carried 10 to 
 2. A hold of 2.5% in place of 1%, to keep the emitters higher: 2.08 V, since the tails then carry more while the collectors are high.
 3. A narrower release switch (8 µm) and 4.2 pF in place of 3 pF on VBQ, to cut the leakage and the emitters' charging current: 1.97 V.
 
-4. The leakage was not the cause. With the release switch's source held at VSS while GO is low, so that the switch leaks nothing, the case still read 2.025 V. The waveforms showed the tail reference VBTD at 75 mV through VBQ's recharge, against 20 mV at power-up, because the LO tail's gate VBTL (the large gate of its 1.3 mA sink) kept about 0.1 V after the dropout. XMLD, weak on purpose, could not empty it in the 40 ns that KILL is high, and through XRL it fed the tails' gates. A second weak pull-down on VBTL now conducts for as long as the release is off. Its gate sits on TSRC, the release switch's drain, which stays near VDD until the switch conducts. The case reads 1.369 V at fast_hot and 125 °C and 1.303 V at tt and 125 °C, and the power-up, the late reference and the 400 ns pause stay under 1.371 V at every corner (``signoff sim signoff/mixer.toml idle`` at tt, slow_cold and fast_hot, extracted core). A first cut drove the pull-down from an inverter on GO, with the same figures, but in a sign-off run one of the 30 offset samples found no operating point. Any added device shifts the mismatch draws of the devices after it, and with the gate on TSRC another sample failed in the same way. The HBT model's temperature goes NaN in the first Newton iterations of some samples, so the idle bench now gives Newton the released bias as a start (a nodeset on GO and TSRC), and all 30 samples then converge without the transient fallback.
+4. The leakage was not the cause. With the release switch's source held at VSS while GO is low, so that the switch leaks nothing, the case still read 2.025 V. The waveforms showed the tail reference VBTD at 75 mV through VBQ's recharge, against 20 mV at power-up, because the LO tail's gate VBTL (the large gate of its 1.3 mA sink) kept about 0.1 V after the dropout. XMLD, weak on purpose, could not empty it in the 40 ns that KILL is high, and through XRL it fed the tails' gates. A second weak pull-down on VBTL now conducts for as long as the release is off. Its gate sits on TSRC, the release switch's drain, which stays near VDD until the switch conducts. The case reads 1.369 V at fast_hot and 125 °C and 1.303 V at tt and 125 °C, and the power-up, the late reference and the 400 ns pause stay under 1.371 V at every corner (``signoff sim signoff/mixer.toml idle`` at tt, slow_cold and fast_hot, extracted core). A first cut drove the pull-down from an inverter on GO, with the same figures, but in a sign-off run one of the 30 offset samples found no operating point. Any added device shifts the mismatch draws of the devices after it, and with the gate on TSRC another sample failed in the same way. The HBT model's temperature goes NaN in the first Newton iterations of some samples, A nodeset on GO and TSRC rescued those samples but left three runs at ss MOS, wcs passives, -40 °C and 2.625 V without an operating point, so the idle bench now starts Newton near the quad's typical levels (a nodeset on VBQ, the bases, the emitters and the collectors). With it all 30 samples and every run at the crossings converge without the transient fallback, and the transition figures equal those of runs without the hint. XMLH's gate sits near 0.3 V in operation, and its leakage moves the steady state at fast_hot a little: the gain fell from 10.70 to 10.69 dB and the trim's half span rose from 1.476 to 1.495 µV (sign-off run of commit 2e4d292 against the CI run of commit 9b36c90).
 
 CI took 59 minutes with the transition rows
 -------------------------------------------
