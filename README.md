@@ -110,7 +110,7 @@ The model bench's figures in the sign-off run of commit 2e4d292 on 2026-12-25, w
 
 <!-- end readme-model -->
 
-Note that the specification's limit holds without the trim, as the row with every code at 32 shows. At tt the trimmed figure is the model's quantisation floor: each sample's code is chosen from the same parameters that it is then run with, and every IM2 mechanism of the model lies on the trim's line, so what remains is the IM2 of half a code step at most. Two findings limit what the model says about the trim. The code chosen at tt loses most of its effect at the other corners, because the switches' VBE offsets scale with absolute temperature while the trim's resistor ratio does not. And every natural IM2 mechanism in the model lies on the trim's line, while the transistor samples show their natural IM2 about 20° off it, so the model's trimmed figure at tt is optimistic. Both are in `signoff/pending` and Design failures, and `make model-compare` records the comparison with the transistors (Behavioural model, section Comparison with the transistors).
+Note that the specification's limit holds without the trim, as the row with every code at 32 shows. At tt the trimmed figure is the model's quantisation floor: each sample's code is chosen from the same parameters that it is then run with, and every IM2 mechanism of the model lies on the trim's line, so what remains is the IM2 of half a code step at most. Two findings limit what the model says about the trim. The code chosen at tt loses most of its effect at the other corners, because the switches' VBE offsets scale with absolute temperature while the trim's resistor ratio does not. And every natural IM2 mechanism in the model lies on the trim's line, while the transistor samples show their natural IM2 about 20° off it, so the model's trimmed figure at tt is optimistic. Both are in `signoff/pending` and Design failures, and `make model-compare` records the comparison with the transistors (Behavioural model, section Comparison with the transistors). Seeded transistor samples of the whole mixer, with their codes chosen at tt and held, lie well below the model's trimmed figure at slow_cold and fast_hot, though above the specification's +55 dBm. Read the trimmed figures and the improvements of the model table as the model's alone.
 
 ### Differential IM2 and the trim
 
@@ -138,8 +138,8 @@ The mixer holds no logic. Its six trim pins are static levels that you set once 
 |---|---|---|
 | VDD | supply | 2.5 V ±5% |
 | VSS | ground | substrate and ground |
-| RFP, RFN | input | RF from 50 Ω through a DC block, 50 Ω differential termination on chip |
-| LOP, LON | input | 868 MHz LO from 50 Ω through a DC block, 100 Ω differential termination, -3 to +3 dBm |
+| RFP, RFN | input | RF from 50 Ω through a 10 pF DC block on each pin, 50 Ω differential termination on chip |
+| LOP, LON | input | 868 MHz LO from 50 Ω through a 10 pF DC block on each pin, 100 Ω differential termination, -3 to +3 dBm |
 | IFP, IFN | output | IF into the next baseband stage, 1 pF each |
 | IREF | input | 50 µA into the pin, which sits at 1.16 to 1.50 V over the corners |
 | TRIM5 to TRIM0 | input | static trim code, 0 V or VDD; code 32 balances the loads and a higher code raises the IFP load |
