@@ -173,8 +173,8 @@ The plan was reviewed against the specification before any circuit was drawn. Ea
      - Not fixed. The crossings on commit aa4f088 read 1.3263 and 1.3386 V. A larger hold raises the quad's current while its collectors are high (case 35), and more of the sink on VBN lowers the margin under BVCEO during the ramp.
      - ``make crossings`` (idle bench at the crossings), recorded in Crossings of the ranges and listed in ``signoff/pending``.
    * - 37
-     - 100 pF RF blocks put M1's drain at 1.354 V on a 100 ns ramp (ff, -40 °C); pins named no value.
+     - 100 pF RF blocks put M1's drain at 1.354 V on a 100 ns ramp (ff, -40 °C, extracted core, scratch run).
      - medium
-     - Pins name 10 pF blocks; trimmed IIP2 marked as the model's alone.
+     - Pins name 10 pF blocks, and the trimmed IIP2 is marked as the model's alone.
      - Read.
 
