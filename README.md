@@ -114,7 +114,7 @@ Note that the specification's limit holds without the trim, as the row with ever
 
 ### Differential IM2 and the trim
 
-The figures in this section are schematic records made before the core was drawn (the extracted core's are in Differential IM2 records, section Extracted core). Each comes from the fine two-tone deck (`benches/twotone_fine.sp`), which runs the RF drive upright and inverted at reltol 1e-6 and takes the mean. Its floor on the symmetric circuit is 0.030 µV at tt, 0.037 µV at slow_cold and 0.073 µV at fast_hot, 23 to 31 dB under the trim's half span. At -20 dBm per tone a differential IIP2 of +55 dBm is a differential IM2 of about 21 µV.
+The figures in this section are schematic records made before the core was drawn (the extracted core's are in Differential IM2 records, section Extracted core). The figures at codes 0, 32 and 63 come from the fine two-tone deck (`benches/twotone_fine.sp`), which runs the RF drive upright and inverted at reltol 1e-6 and takes the mean. Its floor on the symmetric circuit is 0.030 µV at tt, 0.037 µV at slow_cold and 0.073 µV at fast_hot, 23 to 31 dB under the trim's half span. The figures at the codes that the search chose come from the trim search deck (`benches/twotone_trim.sp`), which runs the chosen code with the RF drive upright only and takes off the odd part measured at code 32. Its own floor was not recorded. At -20 dBm per tone a differential IIP2 of +55 dBm is a differential IM2 of about 21 µV.
 
 | Figure (schematic, tt, `make trim-im2` on 2026-12-24) | Value |
 |---|---|
